@@ -1,0 +1,58 @@
+# ==============================================================================
+# Makefile   build, main run and tests of agate-zerocross
+# ==============================================================================
+
+SHELL   := /bin/bash
+BUILD   := build
+COSIM   := $(BUILD)/cosim/calibration_cosim.so
+CONFIG  := signoff/zerocross.toml
+CORNER  ?= tt
+export TMPDIR := /tmp
+
+RTL     := rtl/calibration.sv rtl/calibration_cosim.sv
+
+.PHONY: all cosim lint channel sim test pytest signoff clean
+
+all: cosim lint
+
+# ------------------------------------------------------------------ logic
+# vlnggen builds the Verilator model that d_cosim loads in every bench. It
+# names the library after a source ending in .v, so the wrapper is linked
+# under that name and read as SystemVerilog.
+
+cosim: $(COSIM)
+
+$(COSIM): $(RTL)
+	@mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && rm -rf calibration_cosim_obj_dir && \
+	    ln -sf $(CURDIR)/rtl/calibration_cosim.sv calibration_cosim.v && \
+	    ngspice vlnggen +systemverilogext+v calibration_cosim.v \
+	        $(CURDIR)/rtl/calibration.sv > vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; echo "vlnggen made no library"; exit 1; }
+
+lint: $(RTL)
+	verilator --lint-only -Wall rtl/calibration.sv --top-module calibration
+	yosys -q -p 'read_slang rtl/calibration.sv; synth -top calibration; stat' \
+	    > $(BUILD)/synth.log
+
+# ------------------------------------------------------------------ runs
+
+channel: all
+	signoff sim $(CONFIG) channel --corner $(CORNER)
+
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ------------------------------------------------------------------ tests
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+test: all pytest signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,138 @@
+agate-zerocross channel bench: calibration, empty slot, charge train
+*==============================================================================
+* channel.sp
+* Whole channel with calibration logic, hit timing at one corner
+*==============================================================================
+
+.include spice/channel.spice
+
+*------------------------------------------------------------------------------
+* stimulus timing
+*------------------------------------------------------------------------------
+* Calibration ends near 3.2 us (N = 7, settle 32 cycles, wait 8). The slot
+* from 3.3 us stays empty, then charges follow every 714 ns (1.4 MHz), and
+* a 1 MIP pair 45 ns apart closes the train.
+.param slot   = 714n
+.param t0     = 3.3u
+.param rise   = 0.4n
+.param vmip   = 38.4m
+.param probe  = 0
+.param q1 = 1.0   q2 = 3.0   q3 = 0.5   q4 = 2.0   q5 = 0.75   q6 = 1.5   q7 = 1.0   q8 = 1.0
+.param tp = {t0 + 6*slot}
+
+*------------------------------------------------------------------------------
+* supplies and references
+*------------------------------------------------------------------------------
+vvdd      vdd_src      0          {vdd}
+rvdd      vdd_src      vdd        0.5
+vvdd_csa  vdd_csa_src  0          {vdd_csa}
+rvdd_csa  vdd_csa_src  vdd_csa    0.5
+vvss      vss_src      0          0
+rvss      vss_src      vss        0.5
+iref      vdd_src      ibias      10u
+rref      vdd_src      ibias      10meg
+
+*------------------------------------------------------------------------------
+* clock, reset, threshold offset 24
+*------------------------------------------------------------------------------
+vclk      clk_src      0          pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
+rclk      clk_src      clk        50
+vrst      rst_src      0          pwl(0 0 100n 0 101n {vdd})
+rrst      rst_src      rst_n      1k
+rthr5     vss          thr5       1k
+rthr4     vdd          thr4       1k
+rthr3     vdd          thr3       1k
+rthr2     vss          thr2       1k
+rthr1     vss          thr1       1k
+rthr0     vss          thr0       1k
+
+*------------------------------------------------------------------------------
+* test charge and strip
+*------------------------------------------------------------------------------
+* The probe step before reset release measures the test capacitor, and the
+* train amplitudes are scaled from it. The edges are tanh steps, about 1 ns
+* from 10 to 90 %, because a corner of a PWL edge is a breakpoint where
+* ngspice restarts with backward Euler, and the sampled current then no
+* longer integrates to the charge.
+bprobe    probe_src    0          v = probe*0.5*(1 + tanh((time - 20n)/rise))
+btest     test_bus     probe_src  v = 0.5*vmip*(
++      q1*(1 + tanh((time - (t0+1*slot))/rise))
++    + q2*(1 + tanh((time - (t0+2*slot))/rise))
++    + q3*(1 + tanh((time - (t0+3*slot))/rise))
++    + q4*(1 + tanh((time - (t0+4*slot))/rise))
++    + q5*(1 + tanh((time - (t0+5*slot))/rise))
++    + q6*(1 + tanh((time - (t0+6*slot))/rise))
++    + q7*(1 + tanh((time - (tp+slot))/rise))
++    + q8*(1 + tanh((time - (tp+slot+45n))/rise)))
+vtest     test_src     test_bus   0
+rtest     test_src     test_in    50
+
+* Charge meter: the simulator integrates the test current on 1 pF with its
+* own method, so each step reads the charge that the test capacitor took.
+* A sampled current integrated afterwards missed up to 15 % on these edges.
+fmeter    0            qmeter     vtest      1
+cmeter    qmeter       0          1p
+rmeter    qmeter       0          1e15
+cstrip    in           vss        30p
+chit      hit_n        vss        20f
+cdone     cal_done     vss        20f
+
+*------------------------------------------------------------------------------
+* channel
+*------------------------------------------------------------------------------
+xdut in test_in ibias clk rst_n thr5 thr4 thr3 thr2 thr1 thr0 hit_n cal_done vdd vdd_csa vss channel
+
+.option klu
+
+.control
+set num_threads=1
+* The XSPICE bridges would cut trtol to 1 for the whole circuit, which
+* nearly doubles the run time. Keep the usual analog value.
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+
+* operating point with rst_n low
+op
+let op_csa = v(xdut.csa_out)
+let op_vcm = v(xdut.vcm_sh)
+let op_hit = v(hit_n)
+echo "operating point: csa out $&op_csa V, vcm_sh $&op_vcm V, hit_n $&op_hit V"
+if op_hit < 0.5*vdd_src
+  echo "error: hit_n is low at the operating point"
+  quit 1
+end
+
+* test capacitor from the integral of its current
+alterparam probe = 0.1
+reset
+tran 0.5n 80n 0 1n
+meas tran qprobe_start find v(qmeter) at=15n
+meas tran qprobe_end find v(qmeter) at=80n
+let qprobe = 1p*(qprobe_end - qprobe_start)
+if qprobe = 0
+  echo "error: no probe charge"
+  quit 1
+end
+let ctest = qprobe/0.1
+let vmip_meas = 3.84e-15/ctest
+echo "test capacitor $&ctest F, MIP step $&vmip_meas V"
+alterparam probe = 0
+alterparam vmip = $&vmip_meas
+reset
+save v(test_src) v(qmeter) v(hit_n) v(xdut.amp) v(cal_done) v(vdd_src) i(vvdd) v(vdd_csa_src) i(vvdd_csa)
+
+* train
+tran 0.5n 8.45u 0 2n
+let test_src = v(test_src)
+let q_test = 1p*v(qmeter)
+let hit_n = v(hit_n)
+let amp = v(xdut.amp)
+let cal_done = v(cal_done)
+let vdd_src = v(vdd_src)
+let i_vdd = i(vvdd)
+let vdd_csa_src = v(vdd_csa_src)
+let i_vdd_csa = i(vvdd_csa)
+wrdata channel.txt test_src q_test hit_n amp cal_done vdd_src i_vdd vdd_csa_src i_vdd_csa
+.endc
+.end

@@ -1,0 +1,158 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any circuit existed, and a
+second reading of the plan added four cases later. Each finding below gives
+its failing case, severity, the fix taken and the test or run that covers
+it. A finding whose part is not built yet names that part, and the part is
+listed in ``signoff/pending``.
+
+1. First review
+---------------
+
+The table lists the findings of the first review (R1 to R11).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 25 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Zero-cross DAC on the passive CR output, where 0.5 MIP crosses at
+       about 0.5 mV/ns, so one LSB cost 0.8 to 1.2 ns of walk
+     - blocking
+     - The differentiator is a MIM capacitor into a feedback amplifier
+       (gain 8), and the zero-cross DAC is compared after it, at more than
+       5 mV/ns
+     - ``channel`` bench walk_ns at every corner, and the ``noise`` bench
+       slope at the crossing. The walk per zero-cross LSB run is listed
+       in pending
+   * - R2
+     - Pole-zero path carrying the CSA output DC into the shaper, which
+       pulled the baseline out of the amplitude window
+     - blocking
+     - The shaper's virtual ground is vcm_sh, a replica of the CSA output
+       DC, so Rpz works at Rf's terminal voltages, and a current tracking
+       Rsh sets the baseline at vref_sh
+     - ``threshold`` bench amp_span_mv and threshold_mip at every corner.
+       The operating-point check and the 3 MIP then 0.5 MIP train are
+       listed in pending
+   * - R3
+     - Memoryless NAND giving two or more hit edges on most noisy
+       0.5 MIP pulses
+     - serious
+     - The hit gate holds the zero-cross state, set by a zero-cross rising
+       edge while the delayed amplitude output is high
+     - ``channel`` bench hit_errors in CI. The seeded-noise record is a
+       later make target, listed in pending
+   * - R4
+     - A 7-sample majority leaves the zero-cross code about 9 mV off in
+       silicon
+     - serious
+     - The sample count is a parameter, 1023 in the product and 7 in the
+       noiseless benches
+     - The model's calibration record and the logic bench, both later
+       parts, listed in pending
+   * - R5
+     - A subthreshold Rf returns too little current at 1.4 MHz, and the
+       CSA drifts to its floor
+     - serious
+     - Rf is a pfet_01v8_lvt pair biased by a replica at about 40 nA, in
+       moderate inversion
+     - ``linearity`` bench with 11 and 22 nA into the input (rf_shift_mv,
+       rf_nonlinearity_pct). The full-rate record is a model part
+   * - R6
+     - Input pfet on vdd while the strip returns to vss, and comparators
+       switching supply current through the shared feed
+     - serious
+     - The input branch has its own pin vdd_csa, comparators run
+       differential stages with tail currents, and every bench feeds its
+       supplies through 0.5 ohm
+     - ``channel`` bench hit_errors with 0.5 ohm feeds. The supply-step
+       record is listed in pending
+   * - R7
+     - Jitter and ENC over budget with a 5 ns CR and a 1 mA input
+     - serious
+     - CR time constant 6.3 ns, input branch near 1.45 mA
+     - ``noise`` bench enc_e and jitter_ns at every corner
+   * - R8
+     - Width and threshold read at hit_n come out short and high
+     - minor
+     - Both are read at the amplitude comparator output
+     - ``channel`` bench prints width_ns (amplitude output) and
+       width_hit_ns (hit_n) side by side, and ``threshold`` reads the
+       amplitude output
+   * - R9
+     - With a 0.4 MIP threshold the 0.5 MIP amplitude pulse ends a few ns
+       after the crossing
+     - minor
+     - Crossing budgeted at 1.45 peaking times, and the amplitude output
+       must outlast the crossing by 3 ns
+     - A channel run at tt and ss_hot with thr_offset for 0.4 MIP, listed
+       in pending
+   * - R10
+     - One keep rule for both DACs ran the zero-cross search to an end,
+       and the apply step saturated silently
+     - minor
+     - A keep rule for each DAC, and a search or apply that ends at a DAC
+       end leaves cal_done low
+     - ``threshold`` bench zc_span_mv at every corner. The logic bench
+       with trips at 0 and 255 is a later part, listed in pending
+   * - R11
+     - A 0.5 mV LSB at 10 uA needs 50 ohm units, below one res_high_po
+       head resistance
+     - minor
+     - Both strings use 214 ohm units, the zero-cross string at 2.33 uA
+     - ``threshold`` bench prints amp_lsb_mv and zc_lsb_mv at every
+       corner
+
+2. Second review
+----------------
+
+The second reading found four cases. The table gives the status of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 25 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Calibration starts before the 30 pF strip has charged through Rf,
+       which can leave a wrong code with cal_done high and hit_n stuck low
+     - serious
+     - The settle step is the parameter SETTLE_CYCLES, 4096 cycles
+       (82 us) in the product, longer than the CSA's power-up time
+     - The supply-ramp bench is listed in pending. The channel bench
+       counts hit_n held low while idle as hit errors
+   * - 2
+     - The held zero-cross state swallows a second pulse arriving 45 ns
+       after the first
+     - serious
+     - The hit gate also clears the held state when the zero-cross output
+       stays low for about 3 ns while the amplitude output is high
+     - ``channel`` bench ends with a 1 MIP pair 45 ns apart, and each
+       step must make exactly one hit
+   * - 3
+     - Time walk is read on the schematic, while the specification binds
+       it with the extracted core
+     - serious
+     - None yet. The drawn differentiator and comparators must replace
+       their schematics in the channel bench
+     - Listed in pending until the extracted cells are simulated in the
+       channel bench
+   * - 4
+     - A 100 uV fall on vdd_csa injects 3 fC through the 30 pF strip and
+       looks like a 0.78 MIP hit
+     - serious
+     - The pin table limits vdd_csa disturbances in the shaping band to
+       20 uV
+     - The supply-step record, stepping each supply both ways, is listed
+       in pending
