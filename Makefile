@@ -32,6 +32,7 @@ $(COSIM): $(RTL)
 	@test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; echo "vlnggen made no library"; exit 1; }
 
 lint: $(RTL)
+	@mkdir -p $(BUILD)
 	verilator --lint-only -Wall rtl/calibration.sv --top-module calibration
 	yosys -q -p 'read_slang rtl/calibration.sv; synth -top calibration; stat' \
 	    > $(BUILD)/synth.log

@@ -14,7 +14,7 @@ agate-zerocross channel bench: calibration, empty slot, charge train
 * a 1 MIP pair 45 ns apart closes the train.
 .param slot   = 714n
 .param t0     = 3.3u
-.param rise   = 0.4n
+.param edge   = 1n
 .param vmip   = 38.4m
 .param probe  = 0
 .param q1 = 1.0   q2 = 3.0   q3 = 0.5   q4 = 2.0   q5 = 0.75   q6 = 1.5   q7 = 1.0   q8 = 1.0
@@ -50,30 +50,32 @@ rthr0     vss          thr0       1k
 * test charge and strip
 *------------------------------------------------------------------------------
 * The probe step before reset release measures the test capacitor, and the
-* train amplitudes are scaled from it. The edges are tanh steps, about 1 ns
-* from 10 to 90 %, because a corner of a PWL edge is a breakpoint where
-* ngspice restarts with backward Euler, and the sampled current then no
-* longer integrates to the charge.
-bprobe    probe_src    0          v = probe*0.5*(1 + tanh((time - 20n)/rise))
-btest     test_bus     probe_src  v = 0.5*vmip*(
-+      q1*(1 + tanh((time - (t0+1*slot))/rise))
-+    + q2*(1 + tanh((time - (t0+2*slot))/rise))
-+    + q3*(1 + tanh((time - (t0+3*slot))/rise))
-+    + q4*(1 + tanh((time - (t0+4*slot))/rise))
-+    + q5*(1 + tanh((time - (t0+5*slot))/rise))
-+    + q6*(1 + tanh((time - (t0+6*slot))/rise))
-+    + q7*(1 + tanh((time - (tp+slot))/rise))
-+    + q8*(1 + tanh((time - (tp+slot+45n))/rise)))
+* train amplitudes are scaled from it. The 1 ns ramps are PWL, so their
+* corners are time points and each step time is exact.
+vprobe    probe_src    0          pwl(0 0 20n 0 {20n+edge} {probe})
+vtrain    test_bus     probe_src  pwl(0 0
++  {t0+1*slot} 0 {t0+1*slot+edge} {vmip*(q1)}
++  {t0+2*slot} {vmip*(q1)} {t0+2*slot+edge} {vmip*(q1+q2)}
++  {t0+3*slot} {vmip*(q1+q2)} {t0+3*slot+edge} {vmip*(q1+q2+q3)}
++  {t0+4*slot} {vmip*(q1+q2+q3)} {t0+4*slot+edge} {vmip*(q1+q2+q3+q4)}
++  {t0+5*slot} {vmip*(q1+q2+q3+q4)} {t0+5*slot+edge} {vmip*(q1+q2+q3+q4+q5)}
++  {t0+6*slot} {vmip*(q1+q2+q3+q4+q5)} {t0+6*slot+edge} {vmip*(q1+q2+q3+q4+q5+q6)}
++  {tp+slot} {vmip*(q1+q2+q3+q4+q5+q6)} {tp+slot+edge} {vmip*(q1+q2+q3+q4+q5+q6+q7)}
++  {tp+slot+45n} {vmip*(q1+q2+q3+q4+q5+q6+q7)} {tp+slot+45n+edge} {vmip*(q1+q2+q3+q4+q5+q6+q7+q8)})
 vtest     test_src     test_bus   0
 rtest     test_src     test_in    50
 
 * Charge meter: the simulator integrates the test current on 1 pF with its
 * own method, so each step reads the charge that the test capacitor took.
 * A sampled current integrated afterwards missed up to 15 % on these edges.
-fmeter    0            qmeter     vtest      1
+fmeter    qmeter       0          vtest      1
 cmeter    qmeter       0          1p
 rmeter    qmeter       0          1e15
-cstrip    in           vss        30p
+* The strip returns to the board ground at the far end of the vss feed, as
+* the detector does. Returned through the channel's own 0.5 ohm feed, the
+* zero-cross comparator's edges at rest couple back into the input (see the
+* pending list).
+cstrip    in           0          30p
 chit      hit_n        vss        20f
 cdone     cal_done     vss        20f
 
@@ -120,7 +122,7 @@ echo "test capacitor $&ctest F, MIP step $&vmip_meas V"
 alterparam probe = 0
 alterparam vmip = $&vmip_meas
 reset
-save v(test_src) v(qmeter) v(hit_n) v(xdut.amp) v(cal_done) v(vdd_src) i(vvdd) v(vdd_csa_src) i(vvdd_csa)
+save v(test_src) v(qmeter) v(hit_n) v(xdut.amp) v(cal_done) v(vdd_src) i(vvdd) v(vdd_csa_src) i(vvdd_csa) v(xdut.csa_out) v(xdut.shaper) v(xdut.diff) v(xdut.zc)
 
 * train
 tran 0.5n 8.45u 0 2n
@@ -133,6 +135,10 @@ let vdd_src = v(vdd_src)
 let i_vdd = i(vvdd)
 let vdd_csa_src = v(vdd_csa_src)
 let i_vdd_csa = i(vvdd_csa)
-wrdata channel.txt test_src q_test hit_n amp cal_done vdd_src i_vdd vdd_csa_src i_vdd_csa
+let csa_out = v(xdut.csa_out)
+let shaper = v(xdut.shaper)
+let diff = v(xdut.diff)
+let zc = v(xdut.zc)
+wrdata channel.txt test_src q_test hit_n amp cal_done vdd_src i_vdd vdd_csa_src i_vdd_csa csa_out shaper diff zc
 .endc
 .end

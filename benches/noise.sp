@@ -33,12 +33,12 @@ rtest     test_src     test_in    50
 * Charge meter: the simulator integrates the test current on 1 pF with its
 * own method, so each step reads the charge that the test capacitor took.
 * A sampled current integrated afterwards missed up to 15 % on these edges.
-fmeter    0            qmeter     vtest      1
+fmeter    qmeter       0          vtest      1
 cmeter    qmeter       0          1p
 rmeter    qmeter       0          1e15
 
 xfe in test_in csa_out csa_out shaper shaper diff diff amp zc
-+   vcm_sh vref_sh vref_zc ibias vdd vdd_csa 0 frontend
++   vcm_sh vref_sh vref_zc vref_zc zc_top zc_bot ibias vdd vdd_csa 0 frontend
 
 .control
 set num_threads=1

@@ -31,7 +31,7 @@ vprobe_df  diff_fb   diff       dc 0 ac 0
 iprobe_df  0         diff_fb    dc 0 ac 0
 
 xfe in test_in csa_out csa_fb shaper shaper_fb diff diff_fb amp zc
-+   vcm_sh vref_sh vref_zc ibias vdd vdd_csa 0 frontend
++   vcm_sh vref_sh vref_zc vref_zc zc_top zc_bot ibias vdd vdd_csa 0 frontend
 
 .control
 set num_threads=1

@@ -14,7 +14,7 @@ agate-zerocross threshold bench: calibration, then a charge ladder
 * positive charge.
 .param t0     = 3.4u
 .param gap    = 300n
-.param rise   = 0.4n
+.param edge   = 1n
 .param vmip   = 38.4m
 .param probe  = 0
 
@@ -48,33 +48,36 @@ rthr0     vss          thr0       1k
 * test charge and strip
 *------------------------------------------------------------------------------
 * The probe step before reset release measures the test capacitor, and the
-* ladder amplitudes are scaled from it. The edges are tanh steps, as in the
-* channel bench.
-bprobe    probe_src    0          v = probe*0.5*(1 + tanh((time - 20n)/rise))
-btest     test_bus     probe_src  v = 0.5*vmip*(
-+      0.150*(1 + tanh((time - (t0+0*gap))/rise))
-+    + 0.175*(1 + tanh((time - (t0+1*gap))/rise))
-+    + 0.200*(1 + tanh((time - (t0+2*gap))/rise))
-+    + 0.225*(1 + tanh((time - (t0+3*gap))/rise))
-+    + 0.250*(1 + tanh((time - (t0+4*gap))/rise))
-+    + 0.275*(1 + tanh((time - (t0+5*gap))/rise))
-+    + 0.300*(1 + tanh((time - (t0+6*gap))/rise))
-+    + 0.325*(1 + tanh((time - (t0+7*gap))/rise))
-+    + 0.350*(1 + tanh((time - (t0+8*gap))/rise))
-+    + 0.375*(1 + tanh((time - (t0+9*gap))/rise))
-+    + 0.400*(1 + tanh((time - (t0+10*gap))/rise))
-+    + 0.425*(1 + tanh((time - (t0+11*gap))/rise))
-+    + 0.450*(1 + tanh((time - (t0+12*gap))/rise)))
+* ladder amplitudes are scaled from it, with 1 ns PWL ramps.
+vprobe    probe_src    0          pwl(0 0 20n 0 {20n+edge} {probe})
+vtrain    test_bus     probe_src  pwl(0 0
++  {t0+0*gap} 0 {t0+0*gap+edge} {vmip*0.150}
++  {t0+1*gap} {vmip*0.150} {t0+1*gap+edge} {vmip*0.325}
++  {t0+2*gap} {vmip*0.325} {t0+2*gap+edge} {vmip*0.525}
++  {t0+3*gap} {vmip*0.525} {t0+3*gap+edge} {vmip*0.750}
++  {t0+4*gap} {vmip*0.750} {t0+4*gap+edge} {vmip*1.000}
++  {t0+5*gap} {vmip*1.000} {t0+5*gap+edge} {vmip*1.275}
++  {t0+6*gap} {vmip*1.275} {t0+6*gap+edge} {vmip*1.575}
++  {t0+7*gap} {vmip*1.575} {t0+7*gap+edge} {vmip*1.900}
++  {t0+8*gap} {vmip*1.900} {t0+8*gap+edge} {vmip*2.250}
++  {t0+9*gap} {vmip*2.250} {t0+9*gap+edge} {vmip*2.625}
++  {t0+10*gap} {vmip*2.625} {t0+10*gap+edge} {vmip*3.025}
++  {t0+11*gap} {vmip*3.025} {t0+11*gap+edge} {vmip*3.450}
++  {t0+12*gap} {vmip*3.450} {t0+12*gap+edge} {vmip*3.900})
 vtest     test_src     test_bus   0
 rtest     test_src     test_in    50
 
 * Charge meter: the simulator integrates the test current on 1 pF with its
 * own method, so each step reads the charge that the test capacitor took.
 * A sampled current integrated afterwards missed up to 15 % on these edges.
-fmeter    0            qmeter     vtest      1
+fmeter    qmeter       0          vtest      1
 cmeter    qmeter       0          1p
 rmeter    qmeter       0          1e15
-cstrip    in           vss        30p
+* The strip returns to the board ground at the far end of the vss feed, as
+* the detector does. Returned through the channel's own 0.5 ohm feed, the
+* zero-cross comparator's edges at rest couple back into the input (see the
+* pending list).
+cstrip    in           0          30p
 chit      hit_n        vss        20f
 cdone     cal_done     vss        20f
 
@@ -121,10 +124,7 @@ echo "test capacitor $&ctest F, MIP step $&vmip_meas V"
 alterparam probe = 0
 alterparam vmip = $&vmip_meas
 reset
-save v(test_src) v(qmeter) v(xdut.amp) v(xdut.shaper) v(cal_done) v(vdd_src)
-+    v(xdut.amp_top) v(xdut.amp_bot) v(xdut.zc_top) v(xdut.zc_bot)
-+    v(xdut.amp7) v(xdut.amp6) v(xdut.amp5) v(xdut.amp4) v(xdut.amp3) v(xdut.amp2) v(xdut.amp1) v(xdut.amp0)
-+    v(xdut.zc7) v(xdut.zc6) v(xdut.zc5) v(xdut.zc4) v(xdut.zc3) v(xdut.zc2) v(xdut.zc1) v(xdut.zc0)
+save v(test_src) v(qmeter) v(xdut.amp) v(xdut.shaper) v(cal_done) v(vdd_src) v(xdut.amp_top) v(xdut.amp_bot) v(xdut.zc_top) v(xdut.zc_bot) v(xdut.amp7) v(xdut.amp6) v(xdut.amp5) v(xdut.amp4) v(xdut.amp3) v(xdut.amp2) v(xdut.amp1) v(xdut.amp0) v(xdut.zc7) v(xdut.zc6) v(xdut.zc5) v(xdut.zc4) v(xdut.zc3) v(xdut.zc2) v(xdut.zc1) v(xdut.zc0)
 
 * ladder
 tran 0.5n 7.4u 0 2n
@@ -143,14 +143,8 @@ meas tran zc_top_v  find v(xdut.zc_top)  at=7.35u
 meas tran zc_bot_v  find v(xdut.zc_bot)  at=7.35u
 let last = length(vdd_src) - 1
 let half = 0.5*vdd_src[last]
-let amp_code = 128*(v(xdut.amp7)[last] > half) + 64*(v(xdut.amp6)[last] > half)
-+  + 32*(v(xdut.amp5)[last] > half) + 16*(v(xdut.amp4)[last] > half)
-+  + 8*(v(xdut.amp3)[last] > half) + 4*(v(xdut.amp2)[last] > half)
-+  + 2*(v(xdut.amp1)[last] > half) + (v(xdut.amp0)[last] > half)
-let zc_code = 128*(v(xdut.zc7)[last] > half) + 64*(v(xdut.zc6)[last] > half)
-+  + 32*(v(xdut.zc5)[last] > half) + 16*(v(xdut.zc4)[last] > half)
-+  + 8*(v(xdut.zc3)[last] > half) + 4*(v(xdut.zc2)[last] > half)
-+  + 2*(v(xdut.zc1)[last] > half) + (v(xdut.zc0)[last] > half)
+let amp_code = 128*(v(xdut.amp7)[last] gt half) + 64*(v(xdut.amp6)[last] gt half) + 32*(v(xdut.amp5)[last] gt half) + 16*(v(xdut.amp4)[last] gt half) + 8*(v(xdut.amp3)[last] gt half) + 4*(v(xdut.amp2)[last] gt half) + 2*(v(xdut.amp1)[last] gt half) + (v(xdut.amp0)[last] gt half)
+let zc_code = 128*(v(xdut.zc7)[last] gt half) + 64*(v(xdut.zc6)[last] gt half) + 32*(v(xdut.zc5)[last] gt half) + 16*(v(xdut.zc4)[last] gt half) + 8*(v(xdut.zc3)[last] gt half) + 4*(v(xdut.zc2)[last] gt half) + 2*(v(xdut.zc1)[last] gt half) + (v(xdut.zc0)[last] gt half)
 
 * searched codes, before the offset of 24 and the one-LSB margin
 let amp_found = amp_code - 24

@@ -37,11 +37,20 @@ and the fix. Figures come from the block testbenches under
     An uncascoded load in 0.4 V of headroom gave an open-loop gain near 660
     and a loop crossing at 8 MHz, so the CSA rose in about 20 ns and
     delivered two thirds of Q/Cf (39 mV/MIP at the shaper against 80).
+    Fix: a cascoded load, a regulated nfet cascode on the fold node, a
+    smaller Rf unit and Cpz, and low-impedance bias gates. The loop now
+    crosses at 42 MHz with 6220 of open-loop gain at tt.
 
 1.6 Kit bin limit
     A 2000 um input pfet gave "could not find a valid modelname", because
     the bins stop at 1010 um of total width. Fix: repeated 1000 um
     instances.
+
+1.7 Folded-branch sink noise
+    The 1.5 mA sink, a bare nfet at 0.45 V overdrive, made as much noise as
+    the input pair and ENC was 1954 e at tt (noise bench). Fix: 227 ohm of
+    poly under the sink and a cascode above the input pair, which bring ENC
+    to 1643 e at tt.
 
 2. Timing path
 --------------
@@ -67,6 +76,27 @@ and the fix. Figures come from the block testbenches under
     reached the held-state flip-flop before its clear had released through
     a three-pfet NOR. Fix: an 18 fF MIM load on the clock chain.
 
+2.5 Differentiator input loading the shaper
+    With 640 fF of differentiator input the shaper peak ran above its line
+    from 14 fC up, where the differentiator's first lobe clamps, and the
+    linearity bench gave 3.95 % at tt. Fix: the input and feedback
+    capacitors were halved (320 fF and 40 fF) and Rf doubled to keep
+    6.3 ns. The bench now gives 0.53 % at tt, with the charge meter of 4.1
+    in place as well.
+
+2.6 Front end oscillating through the ground feed
+    With the 30 pF strip returned to the channel's own vss, behind the
+    0.5 ohm feed, every edge of the zero-cross comparator at rest kicked the
+    ground, the strip turned the kick into input charge, and the
+    differentiator's gain flipped the comparator again. The channel bench
+    showed the shaper wandering by 20 mV and the differentiator by 120 mV
+    peak to peak between pulses, and walk varied from run to run. A front-end
+    run with the comparator held 0.5 mV from its trip gave 5.5 mV and 45 mV
+    peak to peak with the strip on the chip side of the feed and nothing with
+    it on the board side. The benches now return the strip to the board
+    ground. The design fix, a ground path for switching current apart from
+    the strip return, is open.
+
 3. Threshold DACs and calibration
 ---------------------------------
 
@@ -74,6 +104,9 @@ and the fix. Figures come from the block testbenches under
     Each code change moves tree-node charge into the string, which recovers
     through its end resistors (about 72 kOhm) with a time constant near
     100 ns, so the tap is still 1.5 to 2.5 LSB off 80 ns after a step.
+    Fix: the bias block holds every string end with 1.9 pF of MIM, and the
+    sequencer waits 8 cycles after each bit (WAIT_CYCLES) instead of 4. The
+    DAC settling bench has not been run again with these changes.
 
 3.2 Regular pfet switches too weak
     A 0.42/0.15 um pfet_01v8 measured 2.3 MOhm at ss_cold on a 0.84 V tap.
@@ -82,3 +115,26 @@ and the fix. Figures come from the block testbenches under
 3.3 Verilator pragma in a comment
     A comment starting with the tool's name was read as a pragma
     (BADVLTPRAGMA). Fix: the comment was reworded.
+
+4. Measurement
+--------------
+
+4.1 Sampled test current
+    The test charge was first taken as the integral of the sampled current
+    of the test source. The corners of a PWL edge are breakpoints, where
+    ngspice restarts with backward Euler, and the sampled current then no
+    longer integrates to the charge. The probe gave 99.7 to 103 fF for the
+    same capacitor depending on the time step, and a lone test deck missed
+    by 15 %. Fix: a charge meter (a current-controlled source into 1 pF)
+    lets ngspice integrate the current with its own method.
+
+4.2 Step times from sparse samples
+    With tanh test edges the channel bench saw one or two time points on
+    each edge, so the measured step times were off by up to 0.45 ns and the
+    walk with them. Fix: the channel and threshold benches use PWL ramps
+    again, whose corners are time points, and the charge meter of 4.1.
+
+4.3 Redirect in a control expression
+    A ``>`` inside a ``let`` is read by ngspice as an output redirect, which
+    left the DAC codes of the threshold bench empty. Fix: the ``gt``
+    operator.

@@ -24,6 +24,7 @@ ISOLATED_S = 300e-9      # no other step this long before, for walk and width
 EMPTY_SLOT_S = 600e-9    # least idle time between cal_done and the first step
 STEP_SLEW = 2e6          # V/s on the test source, well below a 0.15 MIP step in 1 ns
 STEP_HEIGHT = 2e-3       # V, about 0.05 MIP on the 100 fF test capacitor
+EDGE_LEAD_S = 5e-9       # a tanh edge starts well before its slope reaches STEP_SLEW
 
 
 @dataclass
@@ -69,7 +70,7 @@ def measure_steps(table):
         stop = min(begin + 100e-9, time[-1])
         if index + 1 < len(spans):
             stop = min(stop, spans[index + 1][0] - 1e-9)
-        start = max(begin - 1e-9, time[0])
+        start = max(begin - EDGE_LEAD_S, time[0])
         charge = float(np.interp(stop, time, meter) - np.interp(start, time, meter))
         steps.append(Step(time=step_time(time, source, begin, end),
                           charge_mip=charge / MIP_COULOMB))

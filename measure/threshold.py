@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from measure.channel import MIP_COULOMB, STEP_HEIGHT, STEP_SLEW
+from measure.channel import EDGE_LEAD_S, MIP_COULOMB, STEP_HEIGHT, STEP_SLEW
 from measure.waveform import (MeasureError, crossings, find_steps, first_after,
                               read_table, step_time)
 
@@ -56,7 +56,7 @@ def measure_rungs(table):
         if index + 1 < len(spans):
             stop = min(stop, spans[index + 1][0] - 1e-9)
         meter = table["q_test"]
-        charge = float(np.interp(stop, time, meter) - np.interp(begin - 1e-9, time, meter))
+        charge = float(np.interp(stop, time, meter) - np.interp(max(begin - EDGE_LEAD_S, time[0]), time, meter))
 
         quiet = (time >= start - BASELINE_S[0]) & (time <= start - BASELINE_S[1])
         after = (time >= start) & (time <= start + PEAK_S)

@@ -43,10 +43,21 @@ XRc1    vcm_sh  rc1     vss             sky130_fd_pr__res_high_po   w=0.5   l=22
 XRc2    rc1     rc2     vss             sky130_fd_pr__res_high_po   w=0.5   l=223  
 XRc3    rc2     rc3     vss             sky130_fd_pr__res_high_po   w=0.5   l=223  
 XRc4    rc3     zb      vss             sky130_fd_pr__res_high_po   w=0.5   l=223  
-XNb     zb      bg      vss     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=8             ad=0.12  as=0.12  pd=1.42   ps=1.42    $ sinks the Rcopy current
-XNbc    zd      bg      vss     vss     sky130_fd_pr__nfet_01v8     w=0.42  l=8             ad=0.12  as=0.12  pd=1.42   ps=1.42    $ copy of Nb, long against Vds mismatch
-XPzd    zd      zd      vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=4     l=4             ad=1.16  as=1.16  pd=8.58   ps=8.58    $ diode
-XPac    sum     zd      vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=4     l=4             ad=1.16  as=1.16  pd=8.58   ps=8.58    $ copy into sum
+* Every mirror device drops about 0.2 V on poly under its source. The
+* mirrored current lands on the virtual ground, where its noise is added to
+* the signal unfiltered.
+XNb     zb      bg      nb_s    vss     sky130_fd_pr__nfet_01v8     w=0.42  l=8             ad=0.12  as=0.12  pd=1.42   ps=1.42    $ sinks the Rcopy current
+XRnb    nb_s    vss     vss             sky130_fd_pr__res_high_po   w=0.35  l=351                                                 $ 327 k, puts bg near the servo diode
+XNbc    zd      bg      nbc_s   vss     sky130_fd_pr__nfet_01v8     w=0.42  l=8             ad=0.12  as=0.12  pd=1.42   ps=1.42    $ copy of Nb, long against Vds mismatch
+XRnbc   nbc_s   vss     vss             sky130_fd_pr__res_high_po   w=0.35  l=351                                                 $ 327 k
+XPzd    zdd     zd      pzd_s   vdd     sky130_fd_pr__pfet_01v8_lvt w=4     l=4             ad=1.16  as=1.16  pd=8.58   ps=8.58    $ diode through Rx
+XRpzd   vdd     pzd_s   vss             sky130_fd_pr__res_high_po   w=0.35  l=340                                                 $ 317 k, 0.2 V at 0.55 uA
+XPac    sum     zd      pac_s   vdd     sky130_fd_pr__pfet_01v8_lvt w=4     l=4             ad=1.16  as=1.16  pd=8.58   ps=8.58    $ copy into sum
+XRpac   vdd     pac_s   vss             sky130_fd_pr__res_high_po   w=0.35  l=337.5                                               $ 315 k, trimmed for the copy's lower Vsd
+
+* Rx lowers the diode's drain toward the sum node's, so the pair sees
+* similar Vsd. The copy error would otherwise shift the baseline by mV.
+XRx     zdd     zd      vss             sky130_fd_pr__res_high_po   w=0.35  l=391                                                 $ 364 k, 0.2 V at 0.55 uA
 XCbg    bg      vss                     sky130_fd_pr__cap_mim_m3_1  w=16    l=16                                                  $ 0.5 pF, dominant pole
 Cw_zb   zb      vss     3f   $ estimated wire load
 

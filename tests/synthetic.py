@@ -25,6 +25,14 @@ def staircase(time, steps):
     return voltage, TEST_CAP * voltage
 
 
+def tanh_staircase(time, steps, rise=0.4e-9):
+    """The benches' test source: tanh edges about 1 ns from 10 to 90 %."""
+    voltage = np.zeros_like(time)
+    for at, mip in steps:
+        voltage += mip * MIP / TEST_CAP * 0.5 * (1 + np.tanh((time - at) / rise))
+    return voltage, TEST_CAP * voltage
+
+
 def channel_table(steps, delays, width=60e-9, hit_width=35e-9, cal_done=1e-6,
                   stop=None, extra_hits=(), amp_delay=5e-9):
     """steps: list of (time, MIP); delays: hit delay per step, None for no hit."""

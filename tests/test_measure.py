@@ -7,7 +7,8 @@ import pytest
 
 from measure import channel, threshold
 from measure.waveform import MeasureError, crossings, integrate, read_table
-from tests.synthetic import VDD, channel_table, ramp_edge, staircase, write_table
+from tests.synthetic import (VDD, channel_table, ramp_edge, staircase, tanh_staircase,
+                             write_table)
 
 CHARGES = (1.0, 3.0, 0.5, 2.0, 0.75, 1.5)
 SLOT = 714e-9
@@ -56,6 +57,16 @@ def test_step_charges_match_the_source():
     steps, table = train({})
     measured = [step.charge_mip for step in channel.measure_steps(table)]
     assert measured == pytest.approx([mip for _, mip in steps], rel=0.01)
+
+
+def test_small_tanh_steps_keep_their_whole_charge():
+    steps = [(1e-6 + 300e-9 * index, mip) for index, mip in enumerate((0.15, 0.175, 0.45))]
+    table = ladder_table(trip_mv=25.0, charges=[mip for _, mip in steps])
+    time = table["time"]
+    table["test_src"], table["q_test"] = tanh_staircase(time, [(1.2e-6 + 400e-9 * index, mip)
+                                                               for index, (_, mip) in enumerate(steps)])
+    measured = [rung.charge_mip for rung in threshold.measure_rungs(table)]
+    assert measured == pytest.approx([0.15, 0.175, 0.45], rel=0.01)
 
 
 def test_small_fast_wiggles_are_not_steps():
