@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 
 RTL     := rtl/calibration.sv rtl/calibration_cosim.sv
 
-.PHONY: all cosim lint channel sim test pytest signoff clean
+.PHONY: all cosim lint channel sim plots test pytest signoff clean
 
 all: cosim lint
 
@@ -44,6 +44,9 @@ channel: all
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+plots:
+	PYTHONPATH=. python3 doc/plot_channel.py build/signoff/zerocross/spec/channel/tt/channel.txt
 
 # ------------------------------------------------------------------ tests
 

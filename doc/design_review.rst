@@ -28,9 +28,11 @@ The table lists the findings of the first review (R1 to R11).
      - The differentiator is a MIM capacitor into a feedback amplifier
        (gain 8), and the zero-cross DAC is compared after it, at more than
        5 mV/ns
-     - ``channel`` bench walk_ns at every corner, and the ``noise`` bench
-       slope at the crossing. The walk per zero-cross LSB run is listed
-       in pending
+     - ``channel`` bench walk_ns at every corner, the ``noise`` bench
+       slope at the crossing, and the ``zclsb`` bench (``make sim
+       BENCH=zclsb``, outside CI because no row reads it), which searches
+       the zero-cross code with op runs and prints the walk per LSB
+       (lsb_walk_ns, 0.27 ns at tt, listed in pending)
    * - R2
      - Pole-zero path carrying the CSA output DC into the shaper, which
        pulled the baseline out of the amplitude window
@@ -38,9 +40,10 @@ The table lists the findings of the first review (R1 to R11).
      - The shaper's virtual ground is vcm_sh, a replica of the CSA output
        DC, so Rpz works at Rf's terminal voltages, and a current tracking
        Rsh sets the baseline at vref_sh
-     - ``threshold`` bench amp_span_mv and threshold_mip at every corner.
-       The operating-point check and the 3 MIP then 0.5 MIP train are
-       listed in pending
+     - ``stability`` bench operating point (pz_vds_mv, csa_vcm_mv,
+       baseline_mv) at every corner, ``threshold`` bench amp_span_mv and
+       threshold_mip at every corner, and the ``channel`` train, whose
+       3 MIP charge is followed by 0.5 MIP
    * - R3
      - Memoryless NAND giving two or more hit edges on most noisy
        0.5 MIP pulses
@@ -139,7 +142,8 @@ The second reading found four cases. The table gives the status of each.
      - The hit gate also clears the held state when the zero-cross output
        stays low for about 3 ns while the amplitude output is high
      - ``channel`` bench ends with a 1 MIP pair 45 ns apart, and each
-       step must make exactly one hit
+       step must make exactly one hit. The pair gives two hits at tt,
+       ss_hot and ss_cold
    * - 3
      - Time walk is read on the schematic, while the specification binds
        it with the extracted core

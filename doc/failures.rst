@@ -97,6 +97,14 @@ and the fix. Figures come from the block testbenches under
     ground. The design fix, a ground path for switching current apart from
     the strip return, is open.
 
+2.7 Lost hits at ff_cold
+    At ff_cold the channel bench lost the hit of a 1 MIP charge. The
+    zero-cross edge that clocks the held-state flip-flop also ends the
+    long-low clear of the hit gate, and the clock can arrive before the
+    clear has let go, so the flip-flop is cleared again. Doubling the clock
+    delay (60 fF on the clock chain) only moved the loss to 1.5 MIP and was
+    not kept. The gate needs a set that wins over the clear. Open.
+
 3. Threshold DACs and calibration
 ---------------------------------
 
@@ -134,7 +142,15 @@ and the fix. Figures come from the block testbenches under
     walk with them. Fix: the channel and threshold benches use PWL ramps
     again, whose corners are time points, and the charge meter of 4.1.
 
-4.3 Redirect in a control expression
+4.3 Figures dropped after a miss
+    The channel measurement first printed each miss as a line starting
+    with "error:", and the sign-off tool then took the whole run as failed
+    and recorded none of its figures, so rows at ss_hot and ss_cold read as
+    not measured. The measurement also counted hit_n still low from the
+    first hit of the 45 ns pair as a stuck line. Fix: misses print as
+    "miss:", and hit_n is checked at rest only before isolated charges.
+
+4.4 Redirect in a control expression
     A ``>`` inside a ``let`` is read by ngspice as an output redirect, which
     left the DAC codes of the threshold bench empty. Fix: the ``gt``
     operator.

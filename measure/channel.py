@@ -98,8 +98,8 @@ def analyse(table, walk_range=(0.5, 3.0), tolerance=0.02):
 
     hit_edges = crossings(time, table["hit_n"], level, "fall")
 
-    # hit_n must rest high once calibrated
-    resting = [cal_done + 50e-9] + [step.time - 2e-9 for step in steps]
+    # hit_n must rest high once calibrated, and before every isolated step
+    resting = [cal_done + 50e-9] + [step.time - 2e-9 for step in steps if step.isolated]
     stuck = [at for at in resting if np.interp(at, time, table["hit_n"]) < level]
     for at in stuck:
         errors.append(f"hit_n low at {at * 1e9:.1f} ns while idle")
@@ -182,7 +182,7 @@ def report(result, out=sys.stdout):
         print(f"step at {step.time * 1e9:9.2f} ns  charge {step.charge_mip:6.3f} MIP  "
               f"hits {len(step.hits)}  early {step.early}  delay {delay}", file=out)
     for error in result.errors:
-        print(f"error: {error}", file=out)
+        print(f"miss: {error}", file=out)
     print(f"hit_errors = {result.hit_errors}", file=out)
     if result.walk_ns is not None:
         print(f"walk_ns = {result.walk_ns:.4f}", file=out)

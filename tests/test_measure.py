@@ -179,6 +179,14 @@ def test_pulse_pair_needs_two_hits():
     assert channel.analyse(lost).hit_errors == 1
 
 
+def test_pair_may_start_while_the_first_hit_is_low():
+    steps = [(FIRST + SLOT * (index + 1), mip) for index, mip in enumerate(CHARGES)]
+    pair = steps[-1][0] + SLOT
+    steps += [(pair, 1.0), (pair + 45e-9, 1.0)]
+    table = channel_table(steps, [26e-9] * len(steps), width=60e-9, hit_width=25e-9)
+    assert channel.analyse(table).hit_errors == 0
+
+
 def test_missing_cal_done_fails():
     _, table = train({})
     table["cal_done"] = np.zeros_like(table["time"])

@@ -33,7 +33,31 @@ from the schematic.
 The cells are in `spice/`, one subcircuit a file, and `spice/channel.spice`
 is the top level. The sequencer is in `rtl/`.
 
-## 2. Results
+## 2. Pins
+
+The channel has the following pins. The benches feed every supply through
+0.5 ohm and every input through a source impedance with real edges.
+
+| Pin             | Dir    | Description                                                         |
+|-----------------|--------|---------------------------------------------------------------------|
+| vdd             | supply | 1.8 V (1.62 V to 1.98 V), every block but the CSA input branch      |
+| vdd_csa         | supply | same voltage, CSA input branch only, no switching current           |
+| vss             | supply | ground                                                              |
+| in              | in     | strip input, 30 pF detector to ground                               |
+| test_in         | in     | test charge through the on-chip 100 fF MIM capacitor                |
+| ibias           | in     | reference current, 10 uA into the pin                               |
+| clk             | in     | 50 MHz calibration clock                                            |
+| rst_n           | in     | asynchronous reset, active low, starts calibration                  |
+| thr5 to thr0    | in     | amplitude threshold above baseline (thr_offset), in 1 mV LSBs       |
+| hit_n           | out    | hit, active low, drives 20 fF                                       |
+| cal_done        | out    | calibration finished, hits enabled                                  |
+
+The input pfet's source is on vdd_csa while the strip returns to ground, so
+a step on vdd_csa acts as input charge: 100 uV through the 30 pF strip is
+3 fC, about 0.78 MIP. Disturbances of vdd_csa within the shaping band must
+stay below 20 uV.
+
+## 3. Results
 
 The table below gives the figures of the specification rows at the typical
 corner. Each figure names the bench that made it; the run is
@@ -41,7 +65,7 @@ corner. Each figure names the bench that made it; the run is
 
 RESULTS_TABLE
 
-## 3. Use
+## 4. Use
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Yosys with
 read_slang, Python 3 with NumPy and SciPy, the SKY130 kit under
@@ -58,7 +82,7 @@ make test       # measurement tests, then signoff run signoff/zerocross.toml
 
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner.
 
-## 4. Files
+## 5. Files
 
 The following table lists the main folders.
 
