@@ -38,6 +38,25 @@ xdac_zc  zc7 zc6 zc5 zc4 zc3 zc2 zc1 zc0 zc_dac zc_top zc_bot vdd vss dac
 xhit amp zc cal_done hit_n vdd vss hitgate
 
 *------------------------------------------------------------------------------
+* estimated wire loads
+*------------------------------------------------------------------------------
+* Routes between blocks, about 0.1 fF/um of metal 2 to 4 over substrate.
+Cw_csa_out  csa_out  vss  10f
+Cw_pz       pz       vss  5f
+Cw_shaper   shaper   vss  15f
+Cw_diff     diff     vss  10f
+Cw_amp_dac  amp_dac  vss  10f
+Cw_zc_dac   zc_dac   vss  10f
+Cw_amp_sig  amp_sig  vss  5f
+Cw_amp_thr  amp_thr  vss  5f
+Cw_zc_sig   zc_sig   vss  5f
+Cw_zc_thr   zc_thr   vss  5f
+Cw_amp      amp      vss  10f
+Cw_zc       zc       vss  10f
+Cw_vcm_sh   vcm_sh   vss  10f
+Cw_vb_rf    vb_rf    vss  10f
+
+*------------------------------------------------------------------------------
 * calibration sequencer
 *------------------------------------------------------------------------------
 * The sequencer runs in Verilator through d_cosim. Each vector lists its
