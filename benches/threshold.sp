@@ -90,9 +90,6 @@ xdut in test_in ibias clk rst_n thr5 thr4 thr3 thr2 thr1 thr0 hit_n cal_done vdd
 
 .control
 set num_threads=1
-* The XSPICE bridges would cut trtol to 1 for the whole circuit, which
-* nearly doubles the run time. Keep the usual analog value.
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 

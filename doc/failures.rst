@@ -97,14 +97,6 @@ and the fix. Figures come from the block testbenches under
     ground. The design fix, a ground path for switching current apart from
     the strip return, is open.
 
-2.7 Lost hits at ff_cold
-    At ff_cold the channel bench lost the hit of a 1 MIP charge. The
-    zero-cross edge that clocks the held-state flip-flop also ends the
-    long-low clear of the hit gate, and the clock can arrive before the
-    clear has let go, so the flip-flop is cleared again. Doubling the clock
-    delay (60 fF on the clock chain) only moved the loss to 1.5 MIP and was
-    not kept. The gate needs a set that wins over the clear. Open.
-
 3. Threshold DACs and calibration
 ---------------------------------
 
@@ -150,7 +142,17 @@ and the fix. Figures come from the block testbenches under
     first hit of the 45 ns pair as a stuck line. Fix: misses print as
     "miss:", and hit_n is checked at rest only before isolated charges.
 
-4.4 Redirect in a control expression
+4.4 Loose time steps around the logic bridges
+    ngspice cuts trtol to 1 when XSPICE devices are present. Setting it back
+    to 7 (``set xtrtol=7``) made the channel bench about twice as fast, but
+    the hit edges then came out on a coarse grid: walk read 1.55 ns at tt,
+    and ss_cold and ff_cold each lost a 1 MIP hit, which first looked like
+    a race in the hit gate (60 fF more on its clock chain only moved the
+    loss to 1.5 MIP). With the default the same circuit gives 0.39 to
+    0.97 ns of walk and no lost hit at the four corners, so the benches
+    keep it.
+
+4.5 Redirect in a control expression
     A ``>`` inside a ``let`` is read by ngspice as an output redirect, which
     left the DAC codes of the threshold bench empty. Fix: the ``gt``
     operator.

@@ -2,14 +2,13 @@
 # channel.py   hit times, walk, width and power of a channel run
 # ---------------------------------------------------------------------------
 
-import argparse
 import sys
 from dataclasses import dataclass, field
 
 import numpy as np
 
-from measure.waveform import (MeasureError, crossings, find_steps, first_after,
-                              read_table, step_time, window_mean)
+from measure.waveform import (MeasureError, command, crossings, find_steps, first_after,
+                              step_time, window_mean)
 
 MIP_COULOMB = 3.84e-15
 
@@ -194,18 +193,7 @@ def report(result, out=sys.stdout):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Channel bench figures from a wrdata table")
-    parser.add_argument("table")
-    args = parser.parse_args(argv)
-    try:
-        table = read_table(args.table, COLUMNS)
-        result = analyse(table)
-    except MeasureError as error:
-        print(f"channel measurement failed: {error}", file=sys.stderr)
-        return 1
-    # A figure that could not be measured is left out, so its row fails on its own
-    report(result)
-    return 0
+    return command("channel", COLUMNS, analyse, report, argv)
 
 
 if __name__ == "__main__":

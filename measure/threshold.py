@@ -2,15 +2,14 @@
 # threshold.py   amplitude threshold from a charge ladder
 # ---------------------------------------------------------------------------
 
-import argparse
 import sys
 from dataclasses import dataclass
 
 import numpy as np
 
 from measure.channel import EDGE_LEAD_S, MIP_COULOMB, STEP_HEIGHT, STEP_SLEW
-from measure.waveform import (MeasureError, crossings, find_steps, first_after,
-                              read_table, step_time)
+from measure.waveform import (MeasureError, command, crossings, find_steps, first_after,
+                              step_time)
 
 COLUMNS = ("time", "test_src", "q_test", "amp", "shaper", "cal_done",
            "vdd_src")
@@ -103,16 +102,7 @@ def report(result, out=sys.stdout):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Threshold bench figures from a wrdata table")
-    parser.add_argument("table")
-    args = parser.parse_args(argv)
-    try:
-        result = analyse(measure_rungs(read_table(args.table, COLUMNS)))
-    except MeasureError as error:
-        print(f"threshold measurement failed: {error}", file=sys.stderr)
-        return 1
-    report(result)
-    return 0
+    return command("threshold", COLUMNS, lambda table: analyse(measure_rungs(table)), report, argv)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,9 @@
 # waveform.py   ngspice tables, crossings and charge integrals
 # ---------------------------------------------------------------------------
 
+import argparse
+import sys
+
 import numpy as np
 
 
@@ -132,3 +135,23 @@ def step_time(time, value, begin, end):
     if not found.size:
         raise MeasureError(f"step at {begin:.3e} s has no mid-level crossing")
     return float(found[0])
+
+
+# ------------------------------------------------------------------ command line
+
+def command(name, columns, measure, report, argv=None):
+    """Read the table named on the command line, measure it and print the figures.
+
+    A figure that could not be measured is left out of the report, so the
+    row that reads it fails on its own. An unreadable table exits with 1.
+    """
+    parser = argparse.ArgumentParser(description=f"{name} bench figures from a wrdata table")
+    parser.add_argument("table")
+    args = parser.parse_args(argv)
+    try:
+        result = measure(read_table(args.table, columns))
+    except MeasureError as error:
+        print(f"{name} measurement failed: {error}", file=sys.stderr)
+        return 1
+    report(result)
+    return 0

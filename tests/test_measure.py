@@ -208,6 +208,11 @@ def test_missing_file_fails(tmp_path, capsys):
     assert "cannot read" in capsys.readouterr().err
 
 
+def test_threshold_command_fails_on_a_garbled_table(capsys):
+    assert threshold.main(["tests/cases/garbled_table.txt"]) == 1
+    assert "unparsed data line" in capsys.readouterr().err
+
+
 def test_garbled_table_fails():
     with pytest.raises(MeasureError):
         read_table("tests/cases/garbled_table.txt")
