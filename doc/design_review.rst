@@ -142,8 +142,8 @@ The second reading found four cases. The table gives the status of each.
      - The hit gate also clears the held state when the zero-cross output
        stays low for about 3 ns while the amplitude output is high
      - ``channel`` bench ends with a 1 MIP pair 45 ns apart, and each
-       step must make exactly one hit. The pair gives two hits at tt,
-       ss_hot and ss_cold
+       step must make exactly one hit. The pair gives two hits at all
+       four corners
    * - 3
      - Time walk is read on the schematic, while the specification binds
        it with the extracted core
