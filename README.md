@@ -33,35 +33,7 @@ comes from the schematic.
 The cells are in `spice/`, one subcircuit a file, and `spice/channel.spice`
 is the top level. The sequencer is in `rtl/`.
 
-## 2. Pins
-
-The channel has the following pins. The benches feed every supply through
-0.5 ohm and every input through a source impedance with real edges.
-
-| Pin             | Dir    | Description                                                         |
-|-----------------|--------|---------------------------------------------------------------------|
-| vdd             | supply | 1.8 V (1.62 V to 1.98 V), every block but the CSA input branch      |
-| vdd_csa         | supply | same voltage, CSA input branch only, no switching current           |
-| vss             | supply | ground                                                              |
-| in              | in     | strip input, 30 pF detector to ground                               |
-| test_in         | in     | test charge through the on-chip 100 fF MIM capacitor                |
-| ibias           | in     | reference current, 10 uA into the pin                               |
-| clk             | in     | 50 MHz calibration clock                                            |
-| rst_n           | in     | asynchronous reset, active low, starts calibration                  |
-| thr5 to thr0    | in     | amplitude threshold above baseline (thr_offset), in 1 mV LSBs       |
-| hit_n           | out    | hit, active low, drives 20 fF                                       |
-| cal_done        | out    | calibration finished, hits enabled                                  |
-
-The input pfet's source is on vdd_csa while the strip returns to ground, so
-a step on vdd_csa acts as input charge: 100 uV through the 30 pF strip is
-3 fC, about 0.78 MIP. Disturbances of vdd_csa within the shaping band must
-stay below 20 uV.
-
-## 3. Results
-
-The table below gives the figures of the specification rows at the typical
-corner. Each figure names the bench that made it; the run is
-`make sim BENCH=<bench> CORNER=tt` on the commit that carries this README.
+## 2. Results
 
 The table below gives every row of the specification that has a bench, at
 the four corners of the sign-off run (tt 1.8 V 27 C, ss_hot 1.62 V 85 C,
@@ -107,7 +79,48 @@ sign-off run, eight such runs side by side, so the tt and ff_cold channel
 runs are over the 6 CPU minutes aimed at. The whole CI run took 19.5 minutes
 on 8 cores.
 
-## 4. Design notes
+## 3. Use
+
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Yosys with
+read_slang, Python 3 with NumPy and SciPy, the SKY130 kit under
+`$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line
+that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`.
+
+```
+make            # builds the Verilator model for d_cosim and lints the RTL
+make channel    # runs the channel bench at the typical corner and prints its figures
+make test       # measurement tests, then signoff run signoff/zerocross.toml
+```
+
+`make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner.
+
+## 4. Pins
+
+The channel has the following pins. The benches feed every supply through
+0.5 ohm and every input through a source impedance with real edges.
+
+| Pin             | Dir    | Description                                                         |
+|-----------------|--------|---------------------------------------------------------------------|
+| vdd             | supply | 1.8 V (1.62 V to 1.98 V), every block but the CSA input branch      |
+| vdd_csa         | supply | same voltage, CSA input branch only, no switching current           |
+| vss             | supply | ground                                                              |
+| in              | in     | strip input, 30 pF detector to ground                               |
+| test_in         | in     | test charge through the on-chip 100 fF MIM capacitor                |
+| ibias           | in     | reference current, 10 uA into the pin                               |
+| clk             | in     | 50 MHz calibration clock                                            |
+| rst_n           | in     | asynchronous reset, active low, starts calibration                  |
+| thr5 to thr0    | in     | amplitude threshold above baseline (thr_offset), in 1 mV LSBs       |
+| hit_n           | out    | hit, active low, drives 20 fF                                       |
+| cal_done        | out    | calibration finished, hits enabled                                  |
+
+The input pfet's source is on vdd_csa while the strip returns to ground, so
+a step on vdd_csa acts as input charge: 100 uV through the 30 pF strip is
+3 fC, about 0.78 MIP. Disturbances of vdd_csa within the shaping band must
+stay below 20 uV.
+
+## 5. Design notes
 
 The CSA input transistor is the kit's low-threshold 1.8 V pfet
 (pfet_01v8_lvt, four 1000/0.5 um devices at about 1.8 mA). With the regular
@@ -125,23 +138,6 @@ The benches return the 30 pF strip to the board ground, at the far side of
 the 0.5 ohm vss feed. Returned through the channel's own vss, the strip
 turns the zero-cross comparator's edges at rest into input charge and the
 front end oscillates. This is listed in `signoff/pending`.
-
-## 5. Use
-
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Yosys with
-read_slang, Python 3 with NumPy and SciPy, the SKY130 kit under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line
-that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`.
-
-```
-make            # builds the Verilator model for d_cosim and lints the RTL
-make channel    # runs the channel bench at the typical corner and prints its figures
-make test       # measurement tests, then signoff run signoff/zerocross.toml
-```
-
-`make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner.
 
 ## 6. Files
 
