@@ -38,8 +38,8 @@ and the fix. Figures come from the block testbenches under
     and a loop crossing at 8 MHz, so the CSA rose in about 20 ns and
     delivered two thirds of Q/Cf (39 mV/MIP at the shaper against 80).
     Fix: a cascoded load, a regulated nfet cascode on the fold node, a
-    smaller Rf unit and Cpz, and low-impedance bias gates. The loop now
-    crosses at 42 MHz with 6220 of open-loop gain at tt.
+    smaller Rf unit and Cpz, and low-impedance bias gates. The stability
+    bench now gives a CSA loop crossing at 52 MHz at tt.
 
 1.6 Kit bin limit
     A 2000 um input pfet gave "could not find a valid modelname", because
