@@ -80,7 +80,7 @@ The table lists the findings of the first review (R1 to R11).
    * - R7
      - Jitter and ENC over budget with a 5 ns CR and a 1 mA input
      - serious
-     - CR time constant 6.3 ns, input branch near 1.45 mA
+     - CR time constant 6.3 ns, input branch near 1.8 mA
      - ``noise`` bench enc_e and jitter_ns at every corner
    * - R8
      - Width and threshold read at hit_n come out short and high
