@@ -23,6 +23,8 @@
 Vsupply vdd_ext 0     {vdd}
 Rsupply vdd_ext vdd   0.5
 Rground vss     0     0.5
+Rdsupply vdd_ext dvdd 0.5
+Rdground dvss   0     0.5
 Rtop    vdd     top   {(vdd - vtop)/istr}
 Rbot    bot     vss   {vbot/istr}
 
@@ -51,7 +53,7 @@ Rbit0 bit0 d0 1k
 *------------------------------------------------------------------------------
 * device under test and follower gate load
 *------------------------------------------------------------------------------
-Xdac  d7 d6 d5 d4 d3 d2 d1 d0 out top bot vdd vss dac
+Xdac  d7 d6 d5 d4 d3 d2 d1 d0 out top bot vdd vss dvdd dvss dac
 Cload out vss 20f
 
 .control

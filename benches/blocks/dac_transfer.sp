@@ -18,6 +18,8 @@
 Vsupply vdd_ext 0     {vdd}
 Rsupply vdd_ext vdd   0.5
 Rground vss     0     0.5
+Rdsupply vdd_ext dvdd 0.5
+Rdground dvss   0     0.5
 Itop    vss     top   {istr}
 Rbot    bot     vss   {vbot/istr}
 
@@ -46,7 +48,7 @@ Rbit0 b0 d0 1k
 *------------------------------------------------------------------------------
 * device under test and follower gate load
 *------------------------------------------------------------------------------
-Xdac  d7 d6 d5 d4 d3 d2 d1 d0 out top bot vdd vss dac
+Xdac  d7 d6 d5 d4 d3 d2 d1 d0 out top bot vdd vss dvdd dvss dac
 Cload out vss 20f
 
 .control
