@@ -31,6 +31,7 @@ class Rung:
 class ThresholdResult:
     rungs: list
     gain_mv_per_mip: float
+    offset_mv: float
     threshold_mv: float
     threshold_mip: float
 
@@ -87,9 +88,13 @@ def analyse(rungs):
     if not all(fired[first:]):
         raise MeasureError("the amplitude comparator fired on a smaller step and not a larger one")
 
+    # The trip lies between the last rung that stayed quiet and the first that
+    # fired. It is referred to the input on the fitted line, intercept included,
+    # because a shaper offset of 1 mV alone moves the threshold by 0.0125 MIP.
     threshold_mv = 0.5 * (ordered[first - 1].peak_mv + ordered[first].peak_mv)
-    return ThresholdResult(rungs=rungs, gain_mv_per_mip=float(gain),
-                           threshold_mv=threshold_mv, threshold_mip=threshold_mv / gain)
+    threshold_mip = (threshold_mv - offset) / gain
+    return ThresholdResult(rungs=rungs, gain_mv_per_mip=float(gain), offset_mv=float(offset),
+                           threshold_mv=threshold_mv, threshold_mip=float(threshold_mip))
 
 
 def report(result, out=sys.stdout):
@@ -97,6 +102,7 @@ def report(result, out=sys.stdout):
         print(f"step at {rung.time * 1e9:9.2f} ns  charge {rung.charge_mip:6.3f} MIP  "
               f"peak {rung.peak_mv:7.3f} mV  fired {int(rung.fired)}", file=out)
     print(f"gain_mv_per_mip = {result.gain_mv_per_mip:.3f}", file=out)
+    print(f"offset_mv = {result.offset_mv:.3f}", file=out)
     print(f"threshold_mv = {result.threshold_mv:.3f}", file=out)
     print(f"threshold_mip = {result.threshold_mip:.4f}", file=out)
 

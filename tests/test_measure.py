@@ -230,7 +230,7 @@ def test_truncated_row_fails():
 
 # ------------------------------------------------------------------ threshold
 
-def ladder_table(trip_mv, gain=80.0, start=1.2e-6, spacing=400e-9, charges=None):
+def ladder_table(trip_mv, gain=80.0, start=1.2e-6, spacing=400e-9, charges=None, offset_mv=0.0):
     charges = charges if charges is not None else np.round(np.arange(0.15, 0.4501, 0.025), 3)
     steps = [(start + spacing * index, mip) for index, mip in enumerate(charges)]
     time = np.arange(0, steps[-1][0] + spacing, 0.2e-9)
@@ -240,8 +240,9 @@ def ladder_table(trip_mv, gain=80.0, start=1.2e-6, spacing=400e-9, charges=None)
     amp = np.zeros_like(time)
     for at, mip in steps:
         elapsed = np.clip(time - at, 0, None)
-        shaper += 1e-3 * gain * mip * (elapsed / tau) * np.exp(1 - elapsed / tau)
-        if gain * mip > trip_mv:
+        peak_mv = gain * mip + offset_mv
+        shaper += 1e-3 * peak_mv * (elapsed / tau) * np.exp(1 - elapsed / tau)
+        if peak_mv > trip_mv:
             amp += ramp_edge(time, at + 12e-9, 0, VDD) - ramp_edge(time, at + 30e-9, 0, VDD)
     return {
         "time": time, "test_src": source, "q_test": charge, "amp": amp,
@@ -273,6 +274,19 @@ def test_threshold_ladder_order_does_not_matter():
     charges = np.round(np.arange(0.15, 0.4501, 0.025), 3)[::-1]
     result = threshold.analyse(threshold.measure_rungs(ladder_table(trip_mv=25.0, charges=charges)))
     assert result.threshold_mip == pytest.approx(0.3125, abs=0.013)
+
+
+def test_threshold_is_read_on_the_fitted_line():
+    # Rungs at 0.300 and 0.325 MIP peak at 23 and 25 mV with a -1 mV intercept,
+    # and the comparator trips at 24 mV, midway between them.
+    result = threshold.analyse(threshold.measure_rungs(ladder_table(trip_mv=24.0, offset_mv=-1.0)))
+    assert result.offset_mv == pytest.approx(-1.0, abs=0.1)
+    assert result.threshold_mip == pytest.approx(0.3125, abs=0.002)
+
+
+def test_threshold_intercept_sign():
+    result = threshold.analyse(threshold.measure_rungs(ladder_table(trip_mv=26.0, offset_mv=1.0)))
+    assert result.threshold_mip == pytest.approx(0.3125, abs=0.002)
 
 
 def test_threshold_outside_the_ladder_fails():
