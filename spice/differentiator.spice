@@ -22,36 +22,89 @@ XCIN6    in     sum    sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
 XCIN7    in     sum    sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
 XCIN8    in     sum    sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
 XCF      fb     sum    sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45                               $ one unit, 40 fF
-XRF      fb     sum    vss    sky130_fd_pr__res_high_po w=0.5 l=240                          $ 158 kohm, Rf*Cf = 6.3 ns
-Cw_sum   sum    vss    4f                                                                    $ estimated wire load
-Cw_out   out    vss    5f                                                                    $ estimated wire load
-Cw_fb    fb     vss    2f                                                                    $ estimated wire load
+* Rf is drawn as eight folded segments. Each extra pair of heads adds about
+* 0.7 kohm in simulation, so the schematic lists the segments as drawn.
+XRF1     fb     xrf1   vss    sky130_fd_pr__res_high_po w=0.5 l=30                           $ 8 x 30 um, 166 kohm at tt against 161 kohm in one piece
+XRF2     xrf1   xrf2   vss    sky130_fd_pr__res_high_po w=0.5 l=30
+XRF3     xrf2   xrf3   vss    sky130_fd_pr__res_high_po w=0.5 l=30
+XRF4     xrf3   xrf4   vss    sky130_fd_pr__res_high_po w=0.5 l=30
+XRF5     xrf4   xrf5   vss    sky130_fd_pr__res_high_po w=0.5 l=30
+XRF6     xrf5   xrf6   vss    sky130_fd_pr__res_high_po w=0.5 l=30
+XRF7     xrf6   xrf7   vss    sky130_fd_pr__res_high_po w=0.5 l=30
+XRF8     xrf7   sum    vss    sky130_fd_pr__res_high_po w=0.5 l=30
 
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-XMPREF   ib_diff ib_diff vdd  vdd    sky130_fd_pr__pfet_01v8 w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ ib termination, 10 uA
-XMPNB    nbias  ib_diff vdd   vdd    sky130_fd_pr__pfet_01v8 w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 10 uA into nfet diode
-XMNB     nbias  nbias  vss    vss    sky130_fd_pr__nfet_01v8 w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ nfet reference, 10 uA
-XMNT     tail   nbias  vss    vss    sky130_fd_pr__nfet_01v8 w=8  l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 4x, 40 uA tail
+* Every MOSFET is listed finger by finger as drawn. The models bin on the
+* width of each instance, so one wide device misstates the ratios against
+* the 2 um reference (the tail ran above 40 uA).
+XMPREF     ib_diff ib_diff  vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ ib termination, 10 uA
+XMPNB      nbias   ib_diff  vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 10 uA into nfet diode
+XMNB       nbias   nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ nfet reference, 10 uA
+XMNT_1     tail    nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ four reference fingers, 40 uA tail
+XMNT_2     tail    nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMNT_3     tail    nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMNT_4     tail    nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ----------------------------------------------------------------------------
 * First stage
 * ----------------------------------------------------------------------------
-XM1      d1     sum    tail   vss    sky130_fd_pr__nfet_01v8 w=8  l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 20 uA each, small gate keeps the noise gain near ten
-XM2      y      vref_zc tail  vss    sky130_fd_pr__nfet_01v8 w=8  l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ matched to XM1
-XM3      d1     d1     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4  l=0.25 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror diode, short L for headroom
-XM4      y      d1     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4  l=0.25 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ mirror output
+XM1_1      d1      sum      tail    vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 20 uA each, small gate keeps the noise gain near ten
+XM1_2      d1      sum      tail    vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM1_3      d1      sum      tail    vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM1_4      d1      sum      tail    vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM2_1      y       vref_zc  tail    vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ matched to XM1
+XM2_2      y       vref_zc  tail    vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM2_3      y       vref_zc  tail    vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM2_4      y       vref_zc  tail    vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+* The end dummies of the pair share its tail diffusion, so LVS keeps them.
+* The other drawn dummies (two pfets on vdd, two resistor segments and 16 MIM
+* units on vss) have every terminal on one net and are left out here.
+XMD1       tail    tail     tail    vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ off, gate tied to the tail
+XMD2       tail    tail     tail    vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM3_1      d1      d1       vdd     vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.25  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ mirror diode, short L for headroom
+XM3_2      d1      d1       vdd     vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.25  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XM3_3      d1      d1       vdd     vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.25  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XM3_4      d1      d1       vdd     vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.25  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XM4_1      y       d1       vdd     vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.25  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ mirror output
+XM4_2      y       d1       vdd     vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.25  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XM4_3      y       d1       vdd     vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.25  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XM4_4      y       d1       vdd     vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.25  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------
 * Output stage and compensation
 * ----------------------------------------------------------------------------
-XM5      out    y      vdd    vdd    sky130_fd_pr__pfet_01v8 w=26 l=0.25 ad=7.54  as=7.54  pd=52.58 ps=52.58  $ 6.5x XM4, 130 uA
-XMSINK   out    nbias  vss    vss    sky130_fd_pr__nfet_01v8 w=26 l=0.5  ad=7.54  as=7.54  pd=52.58 ps=52.58  $ 13x, 130 uA slews the 4 MIP first lobe
+XM5_1      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 6.5x XM4, 130 uA
+XM5_2      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM5_3      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM5_4      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM5_5      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM5_6      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM5_7      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM5_8      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM5_9      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM5_10     out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM5_11     out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM5_12     out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM5_13     out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMSINK_1   out     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 13x, 130 uA slews the 4 MIP first lobe
+XMSINK_2   out     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMSINK_3   out     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMSINK_4   out     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMSINK_5   out     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMSINK_6   out     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMSINK_7   out     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMSINK_8   out     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMSINK_9   out     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMSINK_10  out     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMSINK_11  out     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMSINK_12  out     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMSINK_13  out     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
 XCC      out    y      sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                    $ 35 fF Miller, loop crossing near 200 MHz
 
 * Clamp the first lobe through the feedback path so the loop stays closed
 * when the sink reaches its Vdsat.
-XMCLAMP  sum    nbias  fb     vss    sky130_fd_pr__nfet_01v8 w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ gate at the sink bias, turns on near the sink Vdsat
+XMCLAMP    sum     nbias    fb      vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ gate at the sink bias, turns on near the sink Vdsat
 
 .ends differentiator
