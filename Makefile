@@ -7,13 +7,14 @@ BUILD   := build
 COSIM   := $(BUILD)/cosim/calibration_cosim.so
 CONFIG  := signoff/zerocross.toml
 CORNER  ?= tt
+PYTHON_EXE ?= python3
 export TMPDIR := /tmp
 
 RTL     := rtl/calibration.sv rtl/calibration_cosim.sv
 
-.PHONY: all cosim lint channel sim plots test pytest signoff clean
+.PHONY: all cosim lint layout channel sim plots test pytest signoff clean
 
-all: cosim lint
+all: cosim lint layout
 
 # ------------------------------------------------------------------ logic
 # vlnggen builds the Verilator model that d_cosim loads in every bench. It
@@ -36,6 +37,15 @@ lint: $(RTL)
 	verilator --lint-only -Wall rtl/calibration.sv --top-module calibration
 	yosys -q -p 'read_slang rtl/calibration.sv; synth -top calibration; stat' \
 	    > $(BUILD)/synth.log
+
+# ------------------------------------------------------------------ layout
+# The drawn differentiator, for its own sign-off and the channel benches.
+# PYTHON_EXE must have the klayout module. The script runs in about a second,
+# so it runs every time.
+
+layout:
+	@mkdir -p $(BUILD)/gds
+	$(PYTHON_EXE) layout/differentiator.py $(BUILD)/gds/differentiator.gds
 
 # ------------------------------------------------------------------ runs
 
