@@ -6,6 +6,7 @@ SHELL   := /bin/bash
 BUILD   := build
 COSIM   := $(BUILD)/cosim/calibration_cosim.so
 CONFIG  := signoff/zerocross.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 PYTHON_EXE ?= python3
 export TMPDIR := /tmp
@@ -63,8 +64,18 @@ plots:
 pytest:
 	python3 -m pytest -q tests
 
+# Every configuration in signoff/ is run whole, and a failed one does not
+# stop the others. The open items follow, because only SIGNOFF PASS is
+# signed off.
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    echo "==== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "==== open items (signoff/pending)"; \
+	cat signoff/pending; \
+	exit $$status
 
 test: all pytest signoff
 
