@@ -156,3 +156,48 @@ and the fix. Figures come from the block testbenches under
     A ``>`` inside a ``let`` is read by ngspice as an output redirect, which
     left the DAC codes of the threshold bench empty. Fix: the ``gt``
     operator.
+
+5. Layout
+---------
+
+5.1 Dummy gate tie short of its stripe
+    The li1 tie of a dummy gate stopped 0.005 um short of the source stripe's
+    li1 (li.3). Fix: the tie runs into the stripe.
+
+5.2 Via pads on gate contacts
+    Square 0.32 um met1 pads on the gate contacts came 0.12 um from the
+    source and drain lines at a 0.79 um finger pitch (m1.2). Fix: the pads
+    are 0.26 um across the finger direction.
+
+5.3 Same-net slivers
+    Lines of one net from the two device rows met a channel bus 0.06 um
+    apart, which the deck reads as a spacing error on met1 and met2. Fix:
+    the drawing script fills every same-net gap narrower than the layer's
+    spacing.
+
+5.4 MIM plate bridges meeting at a corner
+    Two met3 bridges between bottom plates met at one capacitor corner,
+    which only Magic's rules flag (met3.3c). Fix: bridges run along the rows
+    and down the first column only.
+
+5.5 Output strap under the Miller capacitor
+    The out strap passed 0.25 um under the met4 pad of the Miller capacitor
+    (m4.2). Fix: the capacitor moved above the bus, and met3 and met4 gaps
+    up to 0.3 um are filled.
+
+5.6 MIM top plates as full met4 sheets
+    A full met4 plate over each unit added about 1.8 fF per unit in Magic's
+    extraction and put 18.9 fF between in and sum and 4.9 fF between fb and
+    sum. Fix: centred met4 pads and separate bottom plates, so no strap
+    crosses met3, which brings them to 8.5 fF and 2.9 fF.
+
+5.7 Pair dummies in LVS
+    Dummies whose gate, drain and source all sit on the tail are kept by
+    LVS and must be in the schematic, while dummies with every terminal on
+    one supply net are dropped. Fix: XMD1 and XMD2 are in the schematic.
+
+5.8 Wide single devices against drawn fingers
+    The schematic's single wide devices with nf set did not simulate as the
+    drawn fingers: the tail and the output sink ran above their 40 uA and
+    130 uA. Fix: every finger is listed as drawn. This alone moved the
+    3 MIP crossing at ss_cold by 0.37 ns.
