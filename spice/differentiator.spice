@@ -1,6 +1,6 @@
 * ============================================================================
 * differentiator.spice
-* Inverting CR differentiator with gain of eight
+* Inverting CR differentiator with gain of five
 * ============================================================================
 
 .subckt differentiator in out fb vref_zc ib_diff vdd vss
@@ -9,29 +9,34 @@
 * CR network
 * ----------------------------------------------------------------------------
 * The MIM model scales only its mismatch with mult, so the units are repeated.
-* The 320 fF input loads the shaper. With 640 fF the shaper peak ran 2 %
-* above its line from 14 fC up, where this stage's first lobe clamps.
+* The 340 fF input loads the shaper. With 640 fF the shaper peak ran 2 %
+* above its line from 14 fC up.
+* The gain of five is a compromise at 1.62 V, where vref_zc leaves 0.9 V
+* below the baseline. The 4 MIP first lobe then stays inside that swing with
+* the loop closed, and the channel's 0.5 MIP slope at ss_hot stays above
+* 5 mV/ns.
 * The feedback network returns through fb, which the channel ties to out, so
 * the stability bench can open the loop there.
-XCIN1    in     sum    sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45                                  $ eight units, gain set by the unit ratio
-XCIN2    in     sum    sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
-XCIN3    in     sum    sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
-XCIN4    in     sum    sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
-XCIN5    in     sum    sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
-XCIN6    in     sum    sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
-XCIN7    in     sum    sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
-XCIN8    in     sum    sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
-XCF      fb     sum    sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45                               $ one unit, 40 fF
-* Rf is drawn as eight folded segments. Each extra pair of heads adds about
+XCIN1    in     sum    sky130_fd_pr__cap_mim_m3_1 w=4 l=4                 $ ten units against two, gain of five
+XCIN2    in     sum    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCIN3    in     sum    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCIN4    in     sum    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCIN5    in     sum    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCIN6    in     sum    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCIN7    in     sum    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCIN8    in     sum    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCIN9    in     sum    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCIN10   in     sum    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCF1     fb     sum    sky130_fd_pr__cap_mim_m3_1 w=4 l=4                 $ two units, 69 fF
+XCF2     fb     sum    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* Rf is drawn as six folded segments. Each extra pair of heads adds about
 * 0.7 kohm in simulation, so the schematic lists the segments as drawn.
-XRF1     fb     xrf1   vss    sky130_fd_pr__res_high_po w=0.5 l=30                           $ 8 x 30 um, 166 kohm at tt against 161 kohm in one piece
-XRF2     xrf1   xrf2   vss    sky130_fd_pr__res_high_po w=0.5 l=30
-XRF3     xrf2   xrf3   vss    sky130_fd_pr__res_high_po w=0.5 l=30
-XRF4     xrf3   xrf4   vss    sky130_fd_pr__res_high_po w=0.5 l=30
-XRF5     xrf4   xrf5   vss    sky130_fd_pr__res_high_po w=0.5 l=30
-XRF6     xrf5   xrf6   vss    sky130_fd_pr__res_high_po w=0.5 l=30
-XRF7     xrf6   xrf7   vss    sky130_fd_pr__res_high_po w=0.5 l=30
-XRF8     xrf7   sum    vss    sky130_fd_pr__res_high_po w=0.5 l=30
+XRF1     fb     xrf1   vss    sky130_fd_pr__res_high_po w=0.5 l=25        $ 6 x 25 um, 104 kohm at tt, Rf Cf near 7 ns
+XRF2     xrf1   xrf2   vss    sky130_fd_pr__res_high_po w=0.5 l=25
+XRF3     xrf2   xrf3   vss    sky130_fd_pr__res_high_po w=0.5 l=25
+XRF4     xrf3   xrf4   vss    sky130_fd_pr__res_high_po w=0.5 l=25
+XRF5     xrf4   xrf5   vss    sky130_fd_pr__res_high_po w=0.5 l=25
+XRF6     xrf5   sum    vss    sky130_fd_pr__res_high_po w=0.5 l=25
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -59,8 +64,8 @@ XM2_2      y       vref_zc  tail    vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   a
 XM2_3      y       vref_zc  tail    vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
 XM2_4      y       vref_zc  tail    vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
 * The end dummies of the pair share its tail diffusion, so LVS keeps them.
-* The other drawn dummies (two pfets on vdd, two resistor segments and 16 MIM
-* units on vss) have every terminal on one net and are left out here.
+* The other drawn dummies (two pfets on vdd, two resistor segments and the
+* MIM ring on vss) have every terminal on one net and are left out here.
 XMD1       tail    tail     tail    vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ off, gate tied to the tail
 XMD2       tail    tail     tail    vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
 XM3_1      d1      d1       vdd     vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.25  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ mirror diode, short L for headroom
@@ -75,19 +80,15 @@ XM4_4      y       d1       vdd     vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.25  a
 * ----------------------------------------------------------------------------
 * Output stage and compensation
 * ----------------------------------------------------------------------------
-XM5_1      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 6.5x XM4, 130 uA
-XM5_2      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XM5_3      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XM5_4      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XM5_5      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XM5_6      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XM5_7      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XM5_8      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XM5_9      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XM5_10     out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XM5_11     out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XM5_12     out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XM5_13     out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM5_1      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ carries the 130 uA sink, short L for the second pole
+XM5_2      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM5_3      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM5_4      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM5_5      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM5_6      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM5_7      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM5_8      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XM5_9      out     y        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMSINK_1   out     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 13x, 130 uA slews the 4 MIP first lobe
 XMSINK_2   out     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMSINK_3   out     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -101,10 +102,9 @@ XMSINK_10  out     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   a
 XMSINK_11  out     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMSINK_12  out     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMSINK_13  out     nbias    vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
-XCC      out    y      sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                    $ 35 fF Miller, loop crossing near 200 MHz
+XCC      out    y      sky130_fd_pr__cap_mim_m3_1 w=6 l=6                 $ 75 fF Miller, loop crossing near 70 MHz
 
-* Clamp the first lobe through the feedback path so the loop stays closed
-* when the sink reaches its Vdsat.
-XMCLAMP    sum     nbias    fb      vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ gate at the sink bias, turns on near the sink Vdsat
+* The stage has no output clamp. A clamp that conducts near the sink's Vdsat
+* takes charge past Cf, and moved the 4 MIP crossing 0.15 ns earlier at ss_hot.
 
 .ends differentiator
