@@ -12,11 +12,14 @@ from layout.primitives import (Canvas, guard_ring, mim_array, mim_unit, mos_row,
 
 # ------------------------------------------------------------------ sizes
 
-MIM_SIZE  = 4.45      # XCIN1..8 and XCF
+MIM_SIZE  = 4.0       # XCIN1..10, XCF1 and XCF2
 MIM_GAP   = 1.6       # keeps the dummy plate 1.34 from the inner units
-CC_SIZE   = 4.0       # XCC
+COLUMNS   = 4         # inner MIM units, XCF1 and XCF2 in the middle of the centre row
+ROWS      = 3
+CC_SIZE   = 6.0       # XCC
 RES_W     = 0.5
-RES_L     = 30.0      # XRF1 to XRF8, 240 um in all
+RES_L     = 25.0      # XRF1 to XRF6, 150 um in all
+SEGMENTS  = 6
 RES_PITCH = 1.0
 FINGER    = 2.0       # nfet and bias pfet finger width
 MIRROR_W  = 1.0       # XM3 and XM4 finger width
@@ -31,38 +34,49 @@ def bus(c, net, y, x0, x1):
 
 def differentiator(c):
     # ================================================================ MIM array
-    # Eight input units around the feedback unit XCF, one ring of dummies on vss.
+    # XCF1 and XCF2 in the middle of the centre row, ten input units around them,
+    # one ring of dummies on vss.
     mx, my = 2.0, 1.0
-    tops = {(i, j): "in" for i in range(1, 4) for j in range(1, 4)}
-    tops[(2, 2)] = "fb"
-    unit = mim_array(c, mx, my, 3, 3, MIM_SIZE, MIM_GAP, tops, "sum", "vss")
+    feedback = [(2, 2), (3, 2)]
+    tops = {(i, j): "in" for i in range(1, COLUMNS + 1) for j in range(1, ROWS + 1)}
+    for u in feedback:
+        tops[u] = "fb"
+    unit = mim_array(c, mx, my, COLUMNS, ROWS, MIM_SIZE, MIM_GAP, tops, "sum", "vss")
 
     def centre(i, j):
         x, y = unit[(i, j)]
         return x + MIM_SIZE / 2, y + MIM_SIZE / 2
 
-    # input chain on met4, open between (3,1) and (3,2) where fb leaves
-    chain = [(3, 2), (3, 3), (2, 3), (1, 3), (1, 2), (1, 1), (2, 1), (3, 1)]
-    wire(c, "met4", [centre(*u) for u in chain], 0.6, "in")
-
-    # fb leaves right through the gap under the centre row, in leaves left above it
-    gap_low = unit[(1, 1)][1] + MIM_SIZE + MIM_GAP / 2
-    gap_high = unit[(1, 2)][1] + MIM_SIZE + MIM_GAP / 2
-    right_edge = unit[(4, 1)][0] + MIM_SIZE
+    # Straps run on met4 along the gaps, where no bottom plate lies under them.
+    gap_low = unit[(1, 1)][1] - MIM_GAP / 2
+    gap_mid = unit[(1, 2)][1] + MIM_SIZE + MIM_GAP / 2
+    gap_high = unit[(1, ROWS)][1] + MIM_SIZE + MIM_GAP / 2
+    gap_left = unit[(1, 1)][0] - MIM_GAP / 2
+    right_edge = unit[(COLUMNS + 1, 1)][0] + MIM_SIZE
     left_edge = unit[(0, 1)][0]
     fb_trunk, sum_trunk = right_edge + 1.7, right_edge + 2.6
-    xf, yf = centre(2, 2)
-    wire(c, "met4", [(xf, yf), (xf, gap_low), (fb_trunk, gap_low)], 0.6, "fb")
-    via(c, fb_trunk, gap_low, "met3", "met4", "fb")
     in_x = left_edge - 1.6
-    xi, yi = centre(1, 2)
-    wire(c, "met4", [(xi, yi), (xi, gap_high), (in_x, gap_high)], 0.6, "in")
+
+    # input units: the bottom and centre rows down to one strap, the top row up
+    # to another, joined left of the array, where in leaves
+    for i in range(1, COLUMNS + 1):
+        start = 2 if (i, 2) not in feedback else 1
+        wire(c, "met4", [centre(i, start), (centre(i, start)[0], gap_low)], 0.6, "in")
+        wire(c, "met4", [centre(i, ROWS), (centre(i, ROWS)[0], gap_high)], 0.6, "in")
+    wire(c, "met4", [(centre(COLUMNS, 1)[0], gap_low), (gap_left, gap_low), (gap_left, gap_high),
+                     (centre(COLUMNS, ROWS)[0], gap_high)], 0.6, "in")
+    wire(c, "met4", [(gap_left, gap_high), (in_x, gap_high)], 0.6, "in")
     via(c, in_x, gap_high, "met3", "met4", "in")
     pin(c, "met3", in_x - 0.25, gap_high - 0.25, in_x + 0.25, gap_high + 0.25, "in")
 
-    # sum leaves on met2 from the bridge right of XCF
-    sum_x = unit[(2, 2)][0] + MIM_SIZE + MIM_GAP / 2
-    sum_y = unit[(2, 2)][1] + 0.18
+    # feedback units joined across their gap, fb leaves right above the centre row
+    (xa, ya), (xb, yb) = centre(*feedback[0]), centre(*feedback[1])
+    wire(c, "met4", [(xa, ya), (xb, yb), (xb, gap_mid), (fb_trunk, gap_mid)], 0.6, "fb")
+    via(c, fb_trunk, gap_mid, "met3", "met4", "fb")
+
+    # sum leaves on met2 from the bridge right of the feedback pair
+    sum_x = unit[feedback[1]][0] + MIM_SIZE + MIM_GAP / 2
+    sum_y = unit[feedback[1]][1] + 0.18
     via(c, sum_x, sum_y, "met2", "met3", "sum")
     bus(c, "sum", sum_y, sum_x - 0.2, sum_trunk + 0.2)
     via(c, sum_trunk, sum_y, "met2", "met3", "sum")
@@ -72,7 +86,7 @@ def differentiator(c):
     # Under the nfet row, level 1 holds each row's gate bus, level 2 joins the
     # nbias buses past the pair, and level 3 takes vref_zc to its pin.
     tx = sum_trunk + 1.2
-    yn = 15.0                     # nfet diffusion bottom
+    yn = 13.0                     # nfet diffusion bottom
     yp = yn + 5.3 + 6 * TRACK     # pfet diffusion bottom
     level1, level2, level3 = yn - 0.515, yn - 1.25, yn - 1.85
     channel = {net: yn + 3.95 + TRACK * k for k, net in enumerate(CHANNEL)}
@@ -81,7 +95,7 @@ def differentiator(c):
     top_bar = yn + FINGER + 0.515
 
     # ---------------------------------------------------------------- nfet row
-    # XMNB, XMNT, the pair XM1 and XM2 in ABBA order between off dummies, XMCLAMP, XMSINK
+    # XMNB, XMNT, the pair XM1 and XM2 in ABBA order between off dummies, XMSINK
     x = tx + 1.5
     mnb = mos_row(c, x, yn, "n", FINGER, 0.5, ["nbias"], ["vss", "nbias"],
                   bars={"nbias": ("bottom", "left")},
@@ -98,17 +112,13 @@ def differentiator(c):
                    lines={"tail": channel["tail"], "d1": channel["d1"], "y": channel["y"]},
                    dummy=("bottom", "tail"))
     x = pair.x1 + 1.0
-    clamp = mos_row(c, x, yn, "n", FINGER, 0.5, ["nbias"], ["sum", "fb"],
-                    bars={"nbias": ("bottom", "between")},
-                    lines={"sum": top_bar, "fb": channel["fb"]})
-    x = clamp.x1 + 1.0
     sink_stripes = ["vss" if k % 2 == 0 else "out" for k in range(14)]
     sink = mos_row(c, x, yn, "n", FINGER, 0.5, ["nbias"] * 13, sink_stripes,
                    bars={"nbias": ("bottom", "between")},
                    lines={"out": channel["out"]}, reach={"vss": ring_vss})
 
     # gate buses
-    for row, net in ((mnt, "nbias"), (clamp, "nbias"), (sink, "nbias"), (pair, "vref_zc")):
+    for row, net in ((mnt, "nbias"), (sink, "nbias"), (pair, "vref_zc")):
         for xg in row.pins[("gate", net)][0]:
             via(c, xg, level1, "met1", "met2", net, along="y")
     for xg in pair.pins[("gate", "sum")][0]:
@@ -117,7 +127,7 @@ def differentiator(c):
     via(c, left_nbias, level1, "met1", "met2", "nbias", along="y")
     bus(c, "nbias", level1, left_nbias - 0.16, mnt.gate_x[-1] + 0.16)
     right_nbias = sink.x1 + 0.5
-    bus(c, "nbias", level1, clamp.gate_x[0] - 0.16, right_nbias + 0.15)
+    bus(c, "nbias", level1, sink.gate_x[0] - 0.16, right_nbias + 0.15)
     c.box("met2", left_nbias - 0.15, level2 - BUS / 2, left_nbias + 0.15, level1, "nbias")
     c.box("met2", right_nbias - 0.15, level2 - BUS / 2, right_nbias + 0.15, level1, "nbias")
     bus(c, "nbias", level2, left_nbias - 0.15, right_nbias + 0.15)
@@ -126,7 +136,7 @@ def differentiator(c):
     via(c, jog, level1, "met1", "met2", "vref_zc", along="y")
     via(c, jog, level3, "met1", "met2", "vref_zc", along="y")
     c.box("met1", jog - 0.13, level3, jog + 0.13, level1, "vref_zc")
-    bus(c, "sum", top_bar, sum_trunk - 0.2, clamp.stripe_x[0] + 0.16)
+    bus(c, "sum", top_bar, sum_trunk - 0.2, pair.pins[("gate", "sum")][0][-1] + 0.16)
     via(c, sum_trunk, top_bar, "met2", "met3", "sum")
 
     # ---------------------------------------------------------------- pfet row
@@ -149,8 +159,8 @@ def differentiator(c):
     via(c, gx, channel["d1"], "met1", "met2", "d1", along="y")
     c.box("met1", gx - 0.13, channel["d1"], gx + 0.13, gy, "d1")
     x = mirror.x1 + 1.2
-    out_stripes = ["vdd" if k % 2 == 0 else "out" for k in range(14)]
-    m5 = mos_row(c, x, yp, "p", FINGER, 0.25, ["y"] * 13, out_stripes,
+    out_stripes = ["vdd" if k % 2 == 0 else "out" for k in range(10)]
+    m5 = mos_row(c, x, yp, "p", FINGER, 0.15, ["y"] * 9, out_stripes,
                  bars={"y": ("top", "right")},
                  lines={"out": channel["out"]}, reach={"vdd": ring_vdd})
     (gx,), gy = m5.pins[("gate", "y")]
@@ -160,7 +170,7 @@ def differentiator(c):
     # ---------------------------------------------------------------- channel
     # y runs between tail and d1, away from out and fb, so the output couples less into it
     links = {net: [] for net in CHANNEL}
-    for row in (mnb, mnt, pair, clamp, sink, bias, mirror, m5):
+    for row in (mnb, mnt, pair, sink, bias, mirror, m5):
         for net, xs in row.pins.items():
             if net in links:
                 links[net] += xs
@@ -172,39 +182,40 @@ def differentiator(c):
     guard_ring(c, tx + 0.3, yp - 1.45, p_right, yp + 3.51, "n", "vdd", bare=("bottom",))
 
     # ---------------------------------------------------------------- feedback resistor
-    # Eight segments in series between two dummies on vss, both ends on the left.
+    # Six segments in series between two dummies on vss, both ends on the left.
     # The substrate rings around the nfet row and the resistor share one side.
-    ry = ring_bottom - 1.0 - 9.5
+    height = (SEGMENTS + 1) * RES_PITCH + RES_W
+    ry = ring_bottom - 1.0 - height
     rx = tx + 1.5
-    joins = ["vss", "fb"] + ["xrf%d" % k for k in range(1, 8)] + ["sum", "vss"]
+    joins = ["vss", "fb"] + ["xrf%d" % k for k in range(1, SEGMENTS)] + ["sum", "vss"]
     heads = []
-    for k in range(10):
-        if k in (0, 9):
+    for k in range(SEGMENTS + 2):
+        if k in (0, SEGMENTS + 1):
             nets = ("vss", "vss")
         elif k % 2:
             nets = (joins[k], joins[k + 1])
         else:
             nets = (joins[k + 1], joins[k])
         heads.append(res_high_po(c, rx, ry + k * RES_PITCH, RES_W, RES_L, nets))
-    res_implants(c, rx, ry, rx + RES_L + 4.16, ry + 9 * RES_PITCH + RES_W)
+    res_implants(c, rx, ry, rx + RES_L + 4.16, ry + height)
     ring_right = rx + RES_L + 4.16 + 1.0 + 0.41
     guard_ring(c, tx, ring_bottom, ring_right, yn + 3.51, "p", "vss", bare=("top",))
     guard_ring(c, tx, ry - 1.41, ring_right, ring_bottom + 0.41, "p", "vss")
 
     # serpentine joins, dummy ties, ends to the trunks
-    for k in range(1, 8):
+    for k in range(1, SEGMENTS):
         side = 1 if k % 2 else 0
         (xa, ya), (xb, yb) = heads[k][side], heads[k + 1][side]
         c.box("met1", xa - 0.2, ya, xb + 0.2, yb, "xrf%d" % k)
-    for k, ring_y in ((0, ry - 1.205), (9, ring_vss)):
+    for k, ring_y in ((0, ry - 1.205), (SEGMENTS + 1, ring_vss)):
         for hx, hy in heads[k]:
             c.box("met1", hx - 0.2, min(hy, ring_y), hx + 0.2, max(hy, ring_y), "vss")
-    for k, net, trunk in ((1, "fb", fb_trunk), (8, "sum", sum_trunk)):
+    for k, net, trunk in ((1, "fb", fb_trunk), (SEGMENTS, "sum", sum_trunk)):
         hx, hy = heads[k][0]
         via(c, hx, hy, "met1", "met2", net)
         bus(c, net, hy, trunk - 0.2, hx + 0.16)
         via(c, trunk, hy, "met2", "met3", net)
-    fb_head, sum_head = heads[1][0][1], heads[8][0][1]
+    fb_head, sum_head = heads[1][0][1], heads[SEGMENTS][0][1]
     c.box("met3", fb_trunk - 0.25, fb_head - 0.25, fb_trunk + 0.25, channel["fb"] + 0.25, "fb")
     c.box("met3", sum_trunk - 0.25, sum_head - 0.25, sum_trunk + 0.25, top_bar + 0.25, "sum")
     via(c, fb_trunk, channel["fb"], "met2", "met3", "fb")
@@ -227,8 +238,8 @@ def differentiator(c):
         bus(c, net, channel[net], min(xs) - 0.16, max(xs) + 0.16)
 
     # ---------------------------------------------------------------- supplies and pins
-    via(c, unit[(4, 0)][0] + MIM_SIZE + 0.5, ry - 1.205, "met2", "met3", "vss")
-    bus(c, "vss", ry - 1.205, unit[(4, 0)][0] + MIM_SIZE + 0.3, cell_right)
+    via(c, right_edge + 0.5, ry - 1.205, "met2", "met3", "vss")
+    bus(c, "vss", ry - 1.205, right_edge + 0.3, cell_right)
     via(c, tx + 0.205, ry - 1.205, "met1", "met2", "vss")
     via(c, ring_right - 0.205, ry - 1.205, "met1", "met2", "vss")
     via(c, p_right - 0.205, ring_vdd, "met1", "met2", "vdd")
