@@ -40,13 +40,14 @@ lint: $(RTL)
 	    > $(BUILD)/synth.log
 
 # ------------------------------------------------------------------ layout
-# The drawn differentiator, for its own sign-off and the channel benches.
-# PYTHON_EXE must have the klayout module. The script runs in about a second,
-# so it runs every time.
+# The drawn differentiator and comparator, for their own sign-off and the
+# channel benches. PYTHON_EXE must have the klayout module. The scripts run in
+# about a second each, so they run every time.
 
 layout:
 	@mkdir -p $(BUILD)/gds
 	$(PYTHON_EXE) layout/differentiator.py $(BUILD)/gds/differentiator.gds
+	$(PYTHON_EXE) layout/comparator.py $(BUILD)/gds/comparator.gds
 
 # ------------------------------------------------------------------ runs
 

@@ -98,6 +98,20 @@ class Canvas:
                         found.append((name, net_a, net_b, touching.bbox().to_dtype(0.001)))
         return found
 
+    def spacing(self):
+        """Pairs of different nets closer than the layer's spacing rule, touching ones included."""
+        found = []
+        layers = sorted({name for name, _ in self.nets if name in SPACE})
+        for name in layers:
+            gap = round(SPACE[name] * 1000)
+            tagged = [(net, region.merged()) for (layer, net), region in self.nets.items() if layer == name]
+            for i, (net_a, region_a) in enumerate(tagged):
+                for net_b, region_b in tagged[i + 1:]:
+                    near = region_a.sized(gap - 1).interacting(region_b)
+                    if not near.is_empty():
+                        found.append((name, net_a, net_b, near.bbox().to_dtype(0.001)))
+        return found
+
     def write(self, path):
         self.layout.write(str(path))
 
@@ -137,6 +151,13 @@ def wire(c, name, points, width, net):
         c.box(name, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half, net)
 
 
+def riser(c, x, y0, y1, net, lower=("met1", "met2"), width=0.4):
+    """Vertical met3 strap at x from y0 to y1, with via stacks down to the given metals at its ends."""
+    via(c, x, y0, lower[0], "met3", net)
+    via(c, x, y1, lower[1], "met3", net)
+    c.box("met3", x - width / 2, min(y0, y1), x + width / 2, max(y0, y1), net)
+
+
 def pin(c, name, x0, y0, x1, y1, net):
     """Pin metal with its label at the centre."""
     c.box(name, x0, y0, x1, y1, net)
@@ -167,8 +188,12 @@ def tap_strip(c, x0, y0, x1, y1, kind, net, metal=True):
             c.box("met1", xc - 0.145, y0 + 0.14, xc + 0.145, y1 - 0.14, net)
 
 
-def guard_ring(c, x0, y0, x1, y1, kind, net, width=0.41, bare=()):
-    """Tap ring whose outer edge is the given box; sides named in bare get li but no met1."""
+def guard_ring(c, x0, y0, x1, y1, kind, net, width=0.41, bare=(), skip=()):
+    """Tap ring whose outer edge is the given box; sides named in bare get li but no met1.
+
+    A side named in skip is not drawn: the ring abuts there on a neighbour's side, which
+    must cover it.
+    """
     sides = {
         "bottom": (x0, y0, x1, y0 + width),
         "top":    (x0, y1 - width, x1, y1),
@@ -176,10 +201,13 @@ def guard_ring(c, x0, y0, x1, y1, kind, net, width=0.41, bare=()):
         "right":  (x1 - width, y0 + width, x1, y1 - width),
     }
     for side, box in sides.items():
-        tap_strip(c, *box, kind, net, metal=side not in bare)
+        if side not in skip:
+            tap_strip(c, *box, kind, net, metal=side not in bare)
 
     # li and met1 through the corners
     for side in ("left", "right"):
+        if side in skip:
+            continue
         xc = x0 + width / 2 if side == "left" else x1 - width / 2
         c.box("li", xc - 0.085, y0 + 0.12, xc + 0.085, y1 - 0.12, net)
         if side not in bare:
@@ -205,7 +233,8 @@ def mos_row(c, x, y, kind, w, l, gates, stripes, bars, lines, reach=None, dummy=
              finger, l >= 0.5), "left" or "right" (one contact beyond that end of the row)
     lines    stripe net -> y, or list of y, where its met1 line holds a via to met2
     reach    stripe net -> y that its met1 line runs to with no via (a ring's met1)
-    dummy    (side, net) of the dummy gates, tied by li to the nearest stripe of that net
+    dummy    (side, net) of the dummy gates, tied by li to the nearest stripe of that net, or a
+             list of such pairs, one for each dummy from the left
     """
     assert len(stripes) == len(gates) + 1
     stripe, pitch = 0.29, l + 0.29
@@ -277,10 +306,9 @@ def mos_row(c, x, y, kind, w, l, gates, stripes, bars, lines, reach=None, dummy=
         row.pins[("gate", net)] = (points, yc)
 
     # dummy gates, tied by li to the nearest stripe of their net
-    for i, g in enumerate(gates):
-        if g != "dummy":
-            continue
-        side, net = dummy
+    places = [i for i, g in enumerate(gates) if g == "dummy"]
+    ties = dummy if isinstance(dummy, list) else [dummy] * len(places)
+    for i, (side, net) in zip(places, ties):
         gx = row.gate_x[i]
         if side == "top":
             b0, b1 = row.y1 + 0.35, row.y1 + 0.68
