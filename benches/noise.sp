@@ -21,9 +21,10 @@ vvdd      vdd_src      0          {vdd}
 rvdd      vdd_src      vdd        0.5
 vvdd_csa  vdd_csa_src  0          {vdd_csa}
 rvdd_csa  vdd_csa_src  vdd_csa    0.5
+rvss      vss          0          0.5
 iref      vdd          ibias      10u
 rref      vdd          ibias      10meg
-cstrip    in           0          30p
+cstrip    in           vss        30p
 
 bprobe    probe_src    0          v = probe*0.5*(1 + tanh((time - 20n)/rise))
 btest     test_bus     probe_src  v = qhalf*vmip*0.5*(1 + tanh((time - 200n)/rise))
@@ -37,12 +38,22 @@ fmeter    qmeter       0          vtest      1
 cmeter    qmeter       0          1p
 rmeter    qmeter       0          1e15
 
+* The strip returns to the channel's own vss behind its feed. The amplitude
+* threshold sits above the 0.5 MIP peak and the zero-cross one at the top
+* of its DAC, so neither comparator rests in its linear range, where its
+* vss current would close a loop through the feed and the strip.
 xfe in test_in csa_out csa_out shaper shaper diff diff amp zc
-+   vcm_sh vref_sh vref_zc vref_zc zc_top zc_bot ibias vdd vdd_csa 0 frontend
++   vcm_sh vref_sh vref_zc zc_top zc_top zc_bot ibias vdd vdd_csa vss
++   frontend amp_offset=150m
 
 .control
 set num_threads=1
 op
+strcmp op_failed $curplot const
+if $op_failed = 0
+  echo "error: operating point did not converge"
+  quit 1
+end
 let op_sh = v(shaper)
 let op_df = v(diff)
 echo "operating point: shaper $&op_sh V, differentiator $&op_df V"

@@ -1,7 +1,7 @@
-agate-zerocross stability bench: loop gain of every feedback amplifier
+agate-zerocross stability bench: loop gain of every feedback loop in the front end
 *==============================================================================
 * stability.sp
-* Tian probe loop gain of csa, shaper and differentiator
+* Tian loop gain of every front-end loop, CSA step
 *==============================================================================
 
 .include benches/fixtures/frontend.spice
@@ -9,33 +9,64 @@ agate-zerocross stability bench: loop gain of every feedback amplifier
 *------------------------------------------------------------------------------
 * supplies, reference, strip
 *------------------------------------------------------------------------------
+.param vmip = 38.4m
+.param rise = 0.2n
+
 vvdd      vdd_src      0          {vdd}
 rvdd      vdd_src      vdd        0.5
 vvdd_csa  vdd_csa_src  0          {vdd_csa}
 rvdd_csa  vdd_csa_src  vdd_csa    0.5
+rvss      vss          0          0.5
 iref      vdd          ibias      10u
-rtest     test_in      0          50
-cstrip    in           0          30p
+rref      vdd          ibias      10meg
+cstrip    in           vss        30p
+
+* 1 MIP on test_in at 200 ns, nominal test capacitor. The charge meter
+* reads what the capacitor took, and the gain is scaled by it.
+btest     test_bus     0          v = vmip*0.5*(1 + tanh((time - 200n)/rise))
+vtest     test_src     test_bus   0
+rtest     test_src     test_in    50
+fmeter    qmeter       0          vtest      1
+cmeter    qmeter       0          1p
+rmeter    qmeter       0          1e15
 
 *------------------------------------------------------------------------------
 * loop probes
 *------------------------------------------------------------------------------
-* Each probe is a zero-volt source from the amplifier output to its feedback
-* network, plus a current source into the network side. Both are idle
-* unless their loop is being measured.
+* The three amplifier loops break at their fb pins. The loops inside the
+* cells break at zero-volt sources placed there for this bench, and their
+* current probes reach the inner node by its flattened name. Every probe is
+* idle unless its loop is being measured.
 vprobe_csa csa_fb    csa_out    dc 0 ac 0
 iprobe_csa 0         csa_fb     dc 0 ac 0
 vprobe_sh  shaper_fb shaper     dc 0 ac 0
 iprobe_sh  0         shaper_fb  dc 0 ac 0
 vprobe_df  diff_fb   diff       dc 0 ac 0
 iprobe_df  0         diff_fb    dc 0 ac 0
+iprobe_rep 0         xfe.xcsa.rep_g     dc 0 ac 0
+iprobe_srv 0         xfe.xshaper.srv_g  dc 0 ac 0
+iprobe_rfg 0         xfe.xbias.rfg      dc 0 ac 0
 
+* Both discriminators rest away from their trip points, the amplitude one
+* 0.3 MIP below its threshold and the zero-cross one at the top of its DAC.
+* A comparator resting in its linear range closes a loop through its vss
+* current, the 0.5 ohm feed and the strip, which is not a front-end loop.
 xfe in test_in csa_out csa_fb shaper shaper_fb diff diff_fb amp zc
-+   vcm_sh vref_sh vref_zc vref_zc zc_top zc_bot ibias vdd vdd_csa 0 frontend
++   vcm_sh vref_sh vref_zc zc_top zc_top zc_bot ibias vdd vdd_csa vss
++   frontend amp_offset=25m
 
 .control
 set num_threads=1
+
+*------------------------------------------------------------------------------
+* operating point
+*------------------------------------------------------------------------------
 op
+strcmp op_failed $curplot const
+if $op_failed = 0
+  echo "error: operating point did not converge"
+  quit 1
+end
 let op_csa = v(csa_out)
 let op_sh = v(shaper)
 let op_df = v(diff)
@@ -49,67 +80,202 @@ echo "pz_vds_mv = $&pz_vds_mv"
 echo "csa_vcm_mv = $&csa_vcm_mv"
 echo "baseline_mv = $&baseline_mv"
 
-* Tian: T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)), run 1 voltage, run 2 current.
-* The phase is referred to its low-frequency value, which a loop gain must
-* start from near zero.
+*------------------------------------------------------------------------------
+* loop gains
+*------------------------------------------------------------------------------
+* Tian: T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)), run 1 voltage, run 2
+* current. The phase is referred to its low-frequency value, which a loop
+* gain must start from near zero.
 define tian(v1, i1, v2, i2) -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
 
-* csa
+* CSA main loop, 30 pF strip
 alter vprobe_csa acmag=1
-ac dec 40 1k 10g
+ac dec 40 100 10g
+let v1 = v(csa_fb)
+let i1 = i(vprobe_csa)
 alter vprobe_csa acmag=0
 alter iprobe_csa acmag=1
-ac dec 40 1k 10g
+ac dec 40 100 10g
 alter iprobe_csa acmag=0
-let t = tian(ac1.v(csa_fb), ac1.i(vprobe_csa), v(csa_fb), i(vprobe_csa))
+let t = tian(ac1.v1, ac1.i1, v(csa_fb), i(vprobe_csa))
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
 meas ac csa_ugf_hz when tmag=1 fall=1
 meas ac csa_phase find tph at=csa_ugf_hz
 let wraps = floor((tph[0] + 180)/360)
 let csa_pm_deg = 180 + csa_phase - 360*wraps
+echo "csa_ugf_hz = $&csa_ugf_hz"
+echo "csa_pm_deg = $&csa_pm_deg"
 
-* shaper
+* vcm_sh replica
+alter v.xfe.xcsa.vrep_brk acmag=1
+ac dec 40 100 10g
+let v1 = v(xfe.xcsa.rep_g)
+let i1 = i(v.xfe.xcsa.vrep_brk)
+alter v.xfe.xcsa.vrep_brk acmag=0
+alter iprobe_rep acmag=1
+ac dec 40 100 10g
+alter iprobe_rep acmag=0
+let t = tian(ac3.v1, ac3.i1, v(xfe.xcsa.rep_g), i(v.xfe.xcsa.vrep_brk))
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac replica_ugf_hz when tmag=1 fall=1
+meas ac replica_phase find tph at=replica_ugf_hz
+let wraps = floor((tph[0] + 180)/360)
+let replica_pm_deg = 180 + replica_phase - 360*wraps
+echo "replica_ugf_hz = $&replica_ugf_hz"
+echo "replica_pm_deg = $&replica_pm_deg"
+
+* shaper main loop
 alter vprobe_sh acmag=1
-ac dec 40 1k 10g
+ac dec 40 100 10g
+let v1 = v(shaper_fb)
+let i1 = i(vprobe_sh)
 alter vprobe_sh acmag=0
 alter iprobe_sh acmag=1
-ac dec 40 1k 10g
+ac dec 40 100 10g
 alter iprobe_sh acmag=0
-let t = tian(ac3.v(shaper_fb), ac3.i(vprobe_sh), v(shaper_fb), i(vprobe_sh))
+let t = tian(ac5.v1, ac5.i1, v(shaper_fb), i(vprobe_sh))
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
 meas ac shaper_ugf_hz when tmag=1 fall=1
 meas ac shaper_phase find tph at=shaper_ugf_hz
 let wraps = floor((tph[0] + 180)/360)
 let shaper_pm_deg = 180 + shaper_phase - 360*wraps
+echo "shaper_ugf_hz = $&shaper_ugf_hz"
+echo "shaper_pm_deg = $&shaper_pm_deg"
+
+* shaper baseline servo (zb)
+alter v.xfe.xshaper.vsrv_brk acmag=1
+ac dec 40 100 10g
+let v1 = v(xfe.xshaper.srv_g)
+let i1 = i(v.xfe.xshaper.vsrv_brk)
+alter v.xfe.xshaper.vsrv_brk acmag=0
+alter iprobe_srv acmag=1
+ac dec 40 100 10g
+alter iprobe_srv acmag=0
+let t = tian(ac7.v1, ac7.i1, v(xfe.xshaper.srv_g), i(v.xfe.xshaper.vsrv_brk))
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac servo_ugf_hz when tmag=1 fall=1
+meas ac servo_phase find tph at=servo_ugf_hz
+let wraps = floor((tph[0] + 180)/360)
+let servo_pm_deg = 180 + servo_phase - 360*wraps
+echo "servo_ugf_hz = $&servo_ugf_hz"
+echo "servo_pm_deg = $&servo_pm_deg"
 
 * differentiator
 alter vprobe_df acmag=1
-ac dec 40 1k 10g
+ac dec 40 100 10g
+let v1 = v(diff_fb)
+let i1 = i(vprobe_df)
 alter vprobe_df acmag=0
 alter iprobe_df acmag=1
-ac dec 40 1k 10g
+ac dec 40 100 10g
 alter iprobe_df acmag=0
-let t = tian(ac5.v(diff_fb), ac5.i(vprobe_df), v(diff_fb), i(vprobe_df))
+let t = tian(ac9.v1, ac9.i1, v(diff_fb), i(vprobe_df))
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
 meas ac diff_ugf_hz when tmag=1 fall=1
 meas ac diff_phase find tph at=diff_ugf_hz
 let wraps = floor((tph[0] + 180)/360)
 let diff_pm_deg = 180 + diff_phase - 360*wraps
+echo "diff_ugf_hz = $&diff_ugf_hz"
+echo "diff_pm_deg = $&diff_pm_deg"
 
-* worst margin over the three loops
-let margins = vector(3)
+* Rf gate replica
+alter v.xfe.xbias.vrfg_brk acmag=1
+ac dec 40 100 10g
+let v1 = v(xfe.xbias.rfg)
+let i1 = i(v.xfe.xbias.vrfg_brk)
+alter v.xfe.xbias.vrfg_brk acmag=0
+alter iprobe_rfg acmag=1
+ac dec 40 100 10g
+alter iprobe_rfg acmag=0
+let t = tian(ac11.v1, ac11.i1, v(xfe.xbias.rfg), i(v.xfe.xbias.vrfg_brk))
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac rf_gate_ugf_hz when tmag=1 fall=1
+meas ac rf_gate_phase find tph at=rf_gate_ugf_hz
+let wraps = floor((tph[0] + 180)/360)
+let rf_gate_pm_deg = 180 + rf_gate_phase - 360*wraps
+echo "rf_gate_ugf_hz = $&rf_gate_ugf_hz"
+echo "rf_gate_pm_deg = $&rf_gate_pm_deg"
+
+* CSA main loop, no detector
+alter cstrip c=0
+alter vprobe_csa acmag=1
+ac dec 40 100 10g
+let v1 = v(csa_fb)
+let i1 = i(vprobe_csa)
+alter vprobe_csa acmag=0
+alter iprobe_csa acmag=1
+ac dec 40 100 10g
+alter iprobe_csa acmag=0
+let t = tian(ac13.v1, ac13.i1, v(csa_fb), i(vprobe_csa))
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac csa_nodet_ugf_hz when tmag=1 fall=1
+meas ac csa_nodet_phase find tph at=csa_nodet_ugf_hz
+let wraps = floor((tph[0] + 180)/360)
+let csa_nodet_pm_deg = 180 + csa_nodet_phase - 360*wraps
+echo "csa_nodet_ugf_hz = $&csa_nodet_ugf_hz"
+echo "csa_nodet_pm_deg = $&csa_nodet_pm_deg"
+alter cstrip c=30p
+
+*------------------------------------------------------------------------------
+* worst margin with the strip
+*------------------------------------------------------------------------------
+let margins = vector(6)
 let margins[0] = ac2.csa_pm_deg
-let margins[1] = ac4.shaper_pm_deg
-let margins[2] = ac6.diff_pm_deg
+let margins[1] = ac4.replica_pm_deg
+let margins[2] = ac6.shaper_pm_deg
+let margins[3] = ac8.servo_pm_deg
+let margins[4] = ac10.diff_pm_deg
+let margins[5] = ac12.rf_gate_pm_deg
 let worst_pm_deg = vecmin(margins)
-echo "loop      unity gain (Hz)   phase margin (deg)"
-echo "csa       $&ac2.csa_ugf_hz   $&ac2.csa_pm_deg"
-echo "shaper    $&ac4.shaper_ugf_hz   $&ac4.shaper_pm_deg"
-echo "diff      $&ac6.diff_ugf_hz   $&ac6.diff_pm_deg"
-echo "csa_pm_deg = $&ac2.csa_pm_deg"
+let csa_pm_deg = ac2.csa_pm_deg
+let csa_ugf_hz = ac2.csa_ugf_hz
+let csa_nodet_pm_deg = ac14.csa_nodet_pm_deg
+echo "loop        crossing (Hz)      phase margin (deg)"
+echo "csa         $&ac2.csa_ugf_hz  $&ac2.csa_pm_deg"
+echo "replica     $&ac4.replica_ugf_hz  $&ac4.replica_pm_deg"
+echo "shaper      $&ac6.shaper_ugf_hz  $&ac6.shaper_pm_deg"
+echo "servo       $&ac8.servo_ugf_hz  $&ac8.servo_pm_deg"
+echo "diff        $&ac10.diff_ugf_hz  $&ac10.diff_pm_deg"
+echo "rf_gate     $&ac12.rf_gate_ugf_hz  $&ac12.rf_gate_pm_deg"
+echo "csa_nodet   $&ac14.csa_nodet_ugf_hz  $&ac14.csa_nodet_pm_deg"
+echo "csa_ugf_hz = $&csa_ugf_hz"
+echo "csa_pm_deg = $&csa_pm_deg"
+echo "csa_nodet_pm_deg = $&csa_nodet_pm_deg"
 echo "worst_pm_deg = $&worst_pm_deg"
+
+*------------------------------------------------------------------------------
+* 1 MIP step at the CSA output
+*------------------------------------------------------------------------------
+* Gain is read 20 ns after the charge, about one peaking time. Overshoot is
+* the first excursion, within 12 ns, beyond the furthest the output reaches
+* from then to 60 ns. It reads negative while the output is still creeping
+* toward its final step.
+tran 0.02n 300n 0 0.05n
+meas tran q0 find v(qmeter) at=190n
+meas tran q1 find v(qmeter) at=260n
+meas tran base find v(csa_out) at=195n
+meas tran v20 find v(csa_out) at=220n
+meas tran vfirst min v(csa_out) from=200n to=212n
+meas tran vlater min v(csa_out) from=212n to=260n
+let qin = 1p*(q1 - q0)
+let step = base - v20
+let csa_gain_mv_per_mip = 1000*step*3.84e-15/qin
+let csa_overshoot_pct = 100*(vlater - vfirst)/(base - vlater)
+let lvl10 = base - 0.1*step
+let lvl90 = base - 0.9*step
+meas tran t10 when v(csa_out)=$&lvl10 fall=1 td=199n
+meas tran t90 when v(csa_out)=$&lvl90 fall=1 td=199n
+let csa_rise_ns = 1e9*(t90 - t10)
+
+echo "csa_gain_mv_per_mip = $&csa_gain_mv_per_mip"
+echo "csa_overshoot_pct = $&csa_overshoot_pct"
+echo "csa_rise_ns = $&csa_rise_ns"
 .endc
 .end

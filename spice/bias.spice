@@ -29,8 +29,8 @@ XPrfd   rf_p    rf_p    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=2     l=4 
 XPrfo   rf_n    rf_p    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 1 uA copy
 XNrfd   rf_n    rf_n    vss     vss     sky130_fd_pr__nfet_01v8     w=20    l=4     ad=5.8   as=5.8   pd=40.58  ps=40.58   $ wide diode, weak inversion
 XNrfs   vb_rf   rf_n    vss     vss     sky130_fd_pr__nfet_01v8     w=1.33  l=4     ad=0.39  as=0.39  pd=3.24   ps=3.24    $ 40 nA, low Vdsat for ss_cold headroom
-XPm1    rf_r    vb_rf   vcm_sh  vcm_sh  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4   ad=0.12  as=0.12  pd=1.42   ps=1.42    $ copy of the Rf unit
-XPm2    vb_rf   vb_rf   rf_r    vcm_sh  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4   ad=0.12  as=0.12  pd=1.42   ps=1.42    $ copy of the Rf unit
+XPm1    rf_r    rfg     vcm_sh  vcm_sh  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4   ad=0.12  as=0.12  pd=1.42   ps=1.42    $ copy of the Rf unit
+XPm2    vb_rf   rfg     rf_r    vcm_sh  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4   ad=0.12  as=0.12  pd=1.42   ps=1.42    $ copy of the Rf unit
 XCrf    vb_rf   vss                     sky130_fd_pr__cap_mim_m3_1  w=22    l=22
 
 * ---------------------------------------------------------------- references at 5/9 vdd
@@ -70,5 +70,8 @@ XCat    amp_top vss                  sky130_fd_pr__cap_mim_m3_1  w=31    l=31   
 XCab    amp_bot vss                  sky130_fd_pr__cap_mim_m3_1  w=31    l=31                                        $ 1.9 pF
 XCzt    zc_top  vss                  sky130_fd_pr__cap_mim_m3_1  w=31    l=31                                        $ 1.9 pF
 XCzb    zc_bot  vss                  sky130_fd_pr__cap_mim_m3_1  w=31    l=31                                        $ 1.9 pF
+
+* Zero-volt break of the Rf gate loop for the stability bench, a wire elsewhere
+Vrfg_brk rfg    vb_rf   0
 
 .ends bias
