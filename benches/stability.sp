@@ -19,7 +19,7 @@ rvdd_csa  vdd_csa_src  vdd_csa    0.5
 rvss      vss          0          0.5
 iref      vdd          ibias      10u
 rref      vdd          ibias      10meg
-cstrip    in           vss        30p
+cstrip    in           strip_rtn  30p
 
 * 1 MIP on test_in at 200 ns, nominal test capacitor. The charge meter
 * reads what the capacitor took, and the gain is scaled by it.
@@ -46,6 +46,12 @@ iprobe_df  0         diff_fb    dc 0 ac 0
 iprobe_rep 0         xfe.xcsa.rep_g     dc 0 ac 0
 iprobe_srv 0         xfe.xshaper.srv_g  dc 0 ac 0
 iprobe_rfg 0         xfe.xbias.rfg      dc 0 ac 0
+
+* The strip returns to vss through a probe as well. Supply current that the
+* signal moves drops across the 0.5 ohm vss feed, and the strip turns that
+* into input charge, which closes a loop through the whole front end.
+vprobe_gnd strip_rtn vss        dc 0 ac 0
+iprobe_gnd 0         strip_rtn  dc 0 ac 0
 
 * Both discriminators rest away from their trip points, the amplitude one
 * 0.3 MIP below its threshold and the zero-cross one at the top of its DAC.
@@ -127,6 +133,10 @@ echo "replica_ugf_hz = $&replica_ugf_hz"
 echo "replica_pm_deg = $&replica_pm_deg"
 
 * shaper main loop
+* With the shaper loop open, its open-loop gain lifts the ground loop
+* above one and the return ratio is no longer that of one loop, so the
+* vss feed is shorted while this loop alone is measured.
+alter rvss 1e-6
 alter vprobe_sh acmag=1
 ac dec 40 100 10g
 let v1 = v(shaper_fb)
@@ -144,6 +154,7 @@ let wraps = floor((tph[0] + 180)/360)
 let shaper_pm_deg = 180 + shaper_phase - 360*wraps
 echo "shaper_ugf_hz = $&shaper_ugf_hz"
 echo "shaper_pm_deg = $&shaper_pm_deg"
+alter rvss 0.5
 
 * shaper baseline servo (zb)
 alter v.xfe.xshaper.vsrv_brk acmag=1
@@ -222,6 +233,20 @@ let csa_nodet_pm_deg = 180 + csa_nodet_phase - 360*wraps
 echo "csa_nodet_ugf_hz = $&csa_nodet_ugf_hz"
 echo "csa_nodet_pm_deg = $&csa_nodet_pm_deg"
 alter cstrip c=30p
+
+* ground return through the strip, whose gain must stay below one
+alter vprobe_gnd acmag=1
+ac dec 40 100 10g
+let v1 = v(strip_rtn)
+let i1 = i(vprobe_gnd)
+alter vprobe_gnd acmag=0
+alter iprobe_gnd acmag=1
+ac dec 40 100 10g
+alter iprobe_gnd acmag=0
+let t = tian(ac15.v1, ac15.i1, v(strip_rtn), i(vprobe_gnd))
+let tmag = mag(t)
+meas ac gnd_loop_gain max tmag
+echo "gnd_loop_gain = $&gnd_loop_gain"
 
 *------------------------------------------------------------------------------
 * worst margin with the strip

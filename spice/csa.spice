@@ -12,17 +12,17 @@ XNsref  sink_d  sink_d  sref_s  vss     sky130_fd_pr__nfet_01v8      w=4.5    l=
 XRsref  sref_s  vss     vss             sky130_fd_pr__res_high_po    w=1      l=55                                                    $ 18.2 k, 80x the sink resistor
 XNlb    load_d  sink_b  lb_s    vss     sky130_fd_pr__nfet_01v8      w=4.09   l=1             ad=1.186    as=1.186    pd=8.76      ps=8.76      $ 10 uA, 1/176 of the sink
 XRlb    lb_s    vss     vss             sky130_fd_pr__res_high_po    w=1      l=122.2                                                 $ 40 k, 176x the sink resistor
-XPlb    load_d  load_d  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=80     l=8     nf=4    ad=23.2     as=23.2     pd=160.58    ps=160.58    $ 1/6 of the load
+XPlb    load_d  load_d  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=160    l=8     nf=4    ad=46.4     as=46.4     pd=320.58    ps=320.58    $ 1/3 of the load
 XNib    ic_d    sink_b  ib_s    vss     sky130_fd_pr__nfet_01v8      w=4.09   l=1             ad=1.186    as=1.186    pd=8.76      ps=8.76      $ 10 uA for the input cascode bias
 XRibs   ib_s    vss     vss             sky130_fd_pr__res_high_po    w=1      l=122.2                                                 $ 40 k
 XPicd   ic_d    ic_d    ic_s    vdd_csa sky130_fd_pr__pfet_01v8_lvt  w=3.5    l=0.35          ad=1.015    as=1.015    pd=7.58      ps=7.58      $ cascode density at 10 uA
-XRic    vdd_csa ic_s    vss             sky130_fd_pr__res_high_po    w=1      l=91.4                                                  $ 30 k, input pair Vsd near 0.3 V
+XRic    vdd_csa ic_s    vss             sky130_fd_pr__res_high_po    w=1      l=152                                                   $ 50 k, input pair Vsd near 0.5 V, where its gds is low
 
 * Fold cascode gate. A diode copy of the cascode sits on a resistor, so the
 * fold node follows the sink's own poly drop across the corners.
 XPcb    cb_d    ib_csa  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=4      l=1             ad=1.16     as=1.16     pd=8.58      ps=8.58      $ 10 uA
 XNcd    cb_d    cb_d    cb_s    vss     sky130_fd_pr__nfet_01v8      w=8      l=0.5           ad=2.32     as=2.32     pd=16.58     ps=16.58     $ cascode density at 10 uA
-XRcb    cb_s    vss     vss             sky130_fd_pr__res_high_po    w=1      l=250                                                   $ fold about 0.25 V above the sink source
+XRcb    cb_s    vss     vss             sky130_fd_pr__res_high_po    w=1      l=250                                                   $ fold about 0.3 V above the sink source
 XRcbf   cb_d    cas_b   vss             sky130_fd_pr__res_high_po    w=0.35   l=1000                                                  $ 0.93 M, filters the diode and resistor noise
 XCcb    cas_b   vss                     sky130_fd_pr__cap_mim_m3_1   w=32     l=32                                                    $ 2 pF
 
@@ -46,21 +46,26 @@ XPin4   drn     in      vdd_csa vdd_csa sky130_fd_pr__pfet_01v8_lvt  w=1000   l=
 
 * The input cascode takes the pair's output conductance and drain
 * capacitance off the fold node.
-XPic1   fold    vb_ic   drn     vdd_csa sky130_fd_pr__pfet_01v8_lvt  w=125    l=0.35  nf=12   ad=36.25    as=36.25    pd=250.58    ps=250.58    $ 0.86 mA, narrow for a small fold node
-XPic2   fold    vb_ic   drn     vdd_csa sky130_fd_pr__pfet_01v8_lvt  w=125    l=0.35  nf=12   ad=36.25    as=36.25    pd=250.58    ps=250.58    $ 0.86 mA, narrow for a small fold node
+XPic1   fold    vb_ic   drn     vdd_csa sky130_fd_pr__pfet_01v8_lvt  w=250    l=0.35  nf=25   ad=72.5     as=72.5     pd=500.58    ps=500.58    $ 0.86 mA, narrow for a small fold node
+XPic2   fold    vb_ic   drn     vdd_csa sky130_fd_pr__pfet_01v8_lvt  w=250    l=0.35  nf=25   ad=72.5     as=72.5     pd=500.58    ps=500.58    $ 0.86 mA, narrow for a small fold node
 
 * ---------------------------------------------------------------- folded branch
 * No booster on the fold node. Its loop rang near 125 MHz, and with the
-* strip open the main loop then crossed above the fold pole. A small sink,
-* a narrow input cascode and a weak-inversion cascode keep the fold pole
-* above the no-detector crossing instead.
+* strip open the main loop then crossed above the fold pole. A short sink
+* and a weak-inversion cascode keep the fold pole above the no-detector
+* crossing instead.
 * At ff_hot (1.62 V) only 0.28 V remain above the output DC, so the load is
-* one long pfet. A cascoded load went into triode there and its channel
-* capacitance landed on the output.
-XNsink  fold    sink_b  sink_s  vss     sky130_fd_pr__nfet_01v8      w=360    l=0.5   nf=45   ad=104.4    as=104.4    pd=720.58    ps=720.58    $ 1.73 mA, short for a small fold node
+* one long pfet at 30 uA. A cascoded load went into triode there and its
+* channel capacitance landed on the output.
+* The sink gate follows the input through XCsg above about 17 kHz, so the
+* sink's current adds to the input transconductance, and its noise is
+* divided by the sum. Its DC still comes from the mirror, through XRsg.
+XNsink  fold    sink_g  sink_s  vss     sky130_fd_pr__nfet_01v8      w=360    l=0.5   nf=45   ad=104.4    as=104.4    pd=720.58    ps=720.58    $ 1.73 mA, short for a small fold node
 XRsink  sink_s  vss     vss             sky130_fd_pr__res_high_po    w=20     l=12.9                                                  $ 227 ohm, sets the sink noise
-XNcas   out     cas_b   fold    vss     sky130_fd_pr__nfet_01v8      w=40     l=0.5   nf=4    ad=11.6     as=11.6     pd=80.58     ps=80.58     $ 60 uA, weak inversion, small source area
-XPload  out     load_b  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=480    l=8     nf=24   ad=139.2    as=139.2    pd=960.58    ps=960.58    $ 60 uA, long for ro in 0.28 V
+XCsg    in      sink_g                  sky130_fd_pr__cap_mim_m3_1   w=50     l=50                                                    $ 5 pF
+XRsg    sink_b  sink_g  vss             sky130_fd_pr__res_high_po    w=0.35   l=2000                                                  $ 1.86 M, corner near 17 kHz
+XNcas   out     cas_b   fold    vss     sky130_fd_pr__nfet_01v8      w=40     l=0.5   nf=4    ad=11.6     as=11.6     pd=80.58     ps=80.58     $ 30 uA, weak inversion, small source area
+XPload  out     load_b  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=480    l=8     nf=24   ad=139.2    as=139.2    pd=960.58    ps=960.58    $ 30 uA, long for ro in 0.28 V
 Cw_fold fold    vss     5f    $ estimated wire load
 Cw_drn  drn     vss     5f    $ estimated wire load
 Cw_cas  cas_b   vss     3f    $ estimated wire load
@@ -87,7 +92,7 @@ XRp2    out     vb_rf   pz_m    pz      sky130_fd_pr__pfet_01v8_lvt  w=0.42   l=
 * A 1/40 copy of the amplifier with its output on its own input gives the
 * output DC at the same current densities.
 XPrep   drn_r   rep_g   vdd_csa vdd_csa sky130_fd_pr__pfet_01v8_lvt  w=100    l=0.5   nf=10   ad=29       as=29       pd=200.58    ps=200.58    $ 46 uA, 1/40 of input
-XPicr   fold_r  vb_ic   drn_r   vdd_csa sky130_fd_pr__pfet_01v8_lvt  w=6.25   l=0.35  nf=2    ad=1.812    as=1.812    pd=13.08     ps=13.08     $ 1/40 of input cascode
+XPicr   fold_r  vb_ic   drn_r   vdd_csa sky130_fd_pr__pfet_01v8_lvt  w=12.5   l=0.35  nf=2    ad=3.625    as=3.625    pd=25.58     ps=25.58     $ 1/40 of input cascode
 XNsrep  fold_r  sink_b  srep_s  vss     sky130_fd_pr__nfet_01v8      w=9      l=0.5           ad=2.61     as=2.61     pd=18.58     ps=18.58     $ 1/40 of sink
 XRsrep  srep_s  vss     vss             sky130_fd_pr__res_high_po    w=1      l=27.8                                                  $ 9.33 k, 40x the sink resistor plus the replica trim
 XNcrep  vcm_sh  cas_b   fold_r  vss     sky130_fd_pr__nfet_01v8      w=1      l=0.5           ad=0.29     as=0.29     pd=2.58      ps=2.58      $ 1/40 of cascode

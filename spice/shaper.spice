@@ -11,7 +11,7 @@ XPnb    nb      ib_sh   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=4.2   l=1 
 XNnb    nb      nb      vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=0.5   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 10 uA diode
 
 * ---------------------------------------------------------------- input network
-XRd     in      sum     vss             sky130_fd_pr__res_high_po   w=1     l=176                                                     $ 57 k, Rd*Cpz sets the CR time constant
+XRd     in      sum     vss             sky130_fd_pr__res_high_po   w=1     l=192                                                     $ 63 k, Rd*Cpz sets the CR time constant
 Cw_sum  sum     vss     3f   $ estimated wire load
 
 * ---------------------------------------------------------------- amplifier, first stage
@@ -24,34 +24,34 @@ XM5     tail    nb      vss     vss     sky130_fd_pr__nfet_01v8     w=8     l=0.
 * ---------------------------------------------------------------- amplifier, second stage
 XM6     out     out1    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=30    l=0.5   nf=3    ad=8.7   as=8.7   pd=60.58  ps=60.58   $ 150 uA, 7.5x M4 for zero systematic offset
 XM7     out     nb      vss     vss     sky130_fd_pr__nfet_01v8     w=30    l=0.5   nf=3    ad=8.7   as=8.7   pd=60.58  ps=60.58   $ 150 uA, 15x reference
-XCc     cc      out1                    sky130_fd_pr__cap_mim_m3_1  w=7     l=7                                                     $ Miller capacitor
-XRz     out     cc      vss             sky130_fd_pr__res_high_po   w=1     l=4                                                     $ nulling resistor
+XCc     cc      out1                    sky130_fd_pr__cap_mim_m3_1  w=7     l=7                                                       $ Miller capacitor
+XRz     out     cc      vss             sky130_fd_pr__res_high_po   w=1     l=4                                                       $ nulling resistor
 Cw_out  out     vss     5f   $ estimated wire load
 
 * ---------------------------------------------------------------- feedback
 XCsh    sum     fb                      sky130_fd_pr__cap_mim_m3_1  w=2.83  l=2.83                                                    $ 16 fF, Rsh*Csh with the poly spread gives the RC time
-XRsh1   sum     rs1     vss             sky130_fd_pr__res_high_po   w=0.5   l=245.3                                                   $ 160 k units, gain Rsh/Rd near 11
-XRsh2   rs1     rs2     vss             sky130_fd_pr__res_high_po   w=0.5   l=245.3  
-XRsh3   rs2     rs3     vss             sky130_fd_pr__res_high_po   w=0.5   l=245.3  
-XRsh4   rs3     fb      vss             sky130_fd_pr__res_high_po   w=0.5   l=245.3  
+XRsh1   sum     rs1     vss             sky130_fd_pr__res_high_po   w=0.5   l=267.6                                                   $ 175 k units, gain Rsh/Rd near 11
+XRsh2   rs1     rs2     vss             sky130_fd_pr__res_high_po   w=0.5   l=267.6
+XRsh3   rs2     rs3     vss             sky130_fd_pr__res_high_po   w=0.5   l=267.6
+XRsh4   rs3     fb      vss             sky130_fd_pr__res_high_po   w=0.5   l=267.6
 
 * ---------------------------------------------------------------- baseline current
 * Rcopy, a copy of Rsh, runs from vcm_sh to zb, which a servo holds at
 * vref_sh. Its current is mirrored into sum, so the baseline sits at
 * vcm_sh - I*Rsh = vref_sh.
-XRc1    vcm_sh  rc1     vss             sky130_fd_pr__res_high_po   w=0.5   l=245.3  
-XRc2    rc1     rc2     vss             sky130_fd_pr__res_high_po   w=0.5   l=245.3  
-XRc3    rc2     rc3     vss             sky130_fd_pr__res_high_po   w=0.5   l=245.3  
-XRc4    rc3     zb      vss             sky130_fd_pr__res_high_po   w=0.5   l=245.3  
+XRc1    vcm_sh  rc1     vss             sky130_fd_pr__res_high_po   w=0.5   l=267.6
+XRc2    rc1     rc2     vss             sky130_fd_pr__res_high_po   w=0.5   l=267.6
+XRc3    rc2     rc3     vss             sky130_fd_pr__res_high_po   w=0.5   l=267.6
+XRc4    rc3     zb      vss             sky130_fd_pr__res_high_po   w=0.5   l=267.6
 * The nfet mirror drops about 0.2 V on poly under its source, because the
 * mirrored current lands on the virtual ground, where its noise is added to
 * the signal unfiltered. The pfet copy drops only 70 mV, since sum sits at
 * vcm_sh and at ff_hot that leaves 0.28 V below vdd. With 0.2 V there it
 * went into triode and the baseline rose 93 mV.
 XNb     zb      srv_g   nb_s    vss     sky130_fd_pr__nfet_01v8     w=0.42  l=8             ad=0.12  as=0.12  pd=1.42   ps=1.42    $ sinks the Rcopy current
-XRnb    nb_s    vss     vss             sky130_fd_pr__res_high_po   w=0.35  l=351                                                 $ 327 k, puts bg near the servo diode
+XRnb    nb_s    vss     vss             sky130_fd_pr__res_high_po   w=0.35  l=351                                                     $ 327 k, puts bg near the servo diode
 XNbc    zd      bg      nbc_s   vss     sky130_fd_pr__nfet_01v8     w=0.42  l=8             ad=0.12  as=0.12  pd=1.42   ps=1.42    $ copy of Nb, long against Vds mismatch
-XRnbc   nbc_s   vss     vss             sky130_fd_pr__res_high_po   w=0.35  l=351                                                 $ 327 k
+XRnbc   nbc_s   vss     vss             sky130_fd_pr__res_high_po   w=0.35  l=351                                                     $ 327 k
 XPzd    zdd     zd      pzd_s   vdd     sky130_fd_pr__pfet_01v8_lvt w=8     l=4             ad=2.32  as=2.32  pd=16.58  ps=16.58   $ diode through Rx
 XRpzd   vdd     pzd_s   vss             sky130_fd_pr__res_high_po   w=0.35  l=128                                                     $ 120 k, 70 mV at 0.55 uA
 XPac    sum     zd      pac_s   vdd     sky130_fd_pr__pfet_01v8_lvt w=8     l=4             ad=2.32  as=2.32  pd=16.58  ps=16.58   $ copy into sum, saturated at ff_hot
@@ -61,7 +61,7 @@ XRpac   vdd     pac_s   vss             sky130_fd_pr__res_high_po   w=0.35  l=12
 * similar Vsd. The copy error would otherwise shift the baseline by mV.
 * Near 310 k the copy reaches its triode edge at ff_hot.
 XRx     zdd     zd      vss             sky130_fd_pr__res_high_po   w=0.35  l=360                                                     $ 336 k
-XCbg    bg      vss                     sky130_fd_pr__cap_mim_m3_1  w=23    l=23                                                  $ 1 pF, dominant pole
+XCbg    bg      vss                     sky130_fd_pr__cap_mim_m3_1  w=23    l=23                                                      $ 1 pF, dominant pole
 Cw_zb   zb      vss     3f   $ estimated wire load
 
 * zb servo, holds zb at vref_sh
