@@ -54,12 +54,13 @@ vprobe_gnd strip_rtn vss        dc 0 ac 0
 iprobe_gnd 0         strip_rtn  dc 0 ac 0
 
 * Both discriminators rest away from their trip points, the amplitude one
-* 0.3 MIP below its threshold and the zero-cross one at the top of its DAC.
-* A comparator resting in its linear range closes a loop through its vss
-* current, the 0.5 ohm feed and the strip, which is not a front-end loop.
+* 150 mV below its threshold, above the 1 MIP peak, and the zero-cross one at
+* the top of its DAC. A comparator resting in its linear range closes a loop
+* through its vss current, the 0.5 ohm feed and the strip, which swamps the
+* front-end loops.
 xfe in test_in csa_out csa_fb shaper shaper_fb diff diff_fb amp zc
 +   vcm_sh vref_sh vref_zc zc_top zc_top zc_bot ibias vdd vdd_csa vss
-+   frontend amp_offset=25m
++   frontend amp_offset=150m
 
 .control
 set num_threads=1
