@@ -43,7 +43,7 @@ rmeter    qmeter       0          1e15
 * threshold sits 150 mV above the baseline and the zero-cross one at the
 * top of its DAC, so neither comparator rests in its linear range, where its
 * vss current would close a loop through the feed and the strip.
-xfe in test_in csa_out csa_out shaper shaper diff diff amp zc
+xfe in test_in csa_out csa_out shaper shaper diff diff vcm_sh servo servo vb_rf vb_rf amp zc
 +   vcm_sh vref_sh vref_zc zc_top zc_top zc_bot ibias vdd vdd_csa vss
 +   frontend amp_offset=150m
 

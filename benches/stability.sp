@@ -33,19 +33,22 @@ rmeter    qmeter       0          1e15
 *------------------------------------------------------------------------------
 * loop probes
 *------------------------------------------------------------------------------
-* The three amplifier loops break at their fb pins. The loops inside the
-* cells break at zero-volt sources placed there for this bench, and their
-* current probes reach the inner node by its flattened name. Every probe is
-* idle unless its loop is being measured.
+* Every loop breaks at a pin pair that the channel ties together: the three
+* amplifiers at their fb pins, the replica at vcm_fb, the baseline servo at
+* servo_fb and the Rf gate copy at vb_rf_fb. Every probe is idle unless its
+* loop is being measured.
 vprobe_csa csa_fb    csa_out    dc 0 ac 0
 iprobe_csa 0         csa_fb     dc 0 ac 0
 vprobe_sh  shaper_fb shaper     dc 0 ac 0
 iprobe_sh  0         shaper_fb  dc 0 ac 0
 vprobe_df  diff_fb   diff       dc 0 ac 0
 iprobe_df  0         diff_fb    dc 0 ac 0
-iprobe_rep 0         xfe.xcsa.rep_g     dc 0 ac 0
-iprobe_srv 0         xfe.xshaper.srv_g  dc 0 ac 0
-iprobe_rfg 0         xfe.xbias.rfg      dc 0 ac 0
+vprobe_rep vcm_fb    vcm_sh     dc 0 ac 0
+iprobe_rep 0         vcm_fb     dc 0 ac 0
+vprobe_srv servo_fb  servo      dc 0 ac 0
+iprobe_srv 0         servo_fb   dc 0 ac 0
+vprobe_rfg vb_rf_fb  vb_rf      dc 0 ac 0
+iprobe_rfg 0         vb_rf_fb   dc 0 ac 0
 
 * The strip returns to vss through a probe as well. Supply current that the
 * signal moves drops across the 0.5 ohm vss feed, and the strip turns that
@@ -58,7 +61,7 @@ iprobe_gnd 0         strip_rtn  dc 0 ac 0
 * the top of its DAC. A comparator resting in its linear range closes a loop
 * through its vss current, the 0.5 ohm feed and the strip, which swamps the
 * front-end loops.
-xfe in test_in csa_out csa_fb shaper shaper_fb diff diff_fb amp zc
+xfe in test_in csa_out csa_fb shaper shaper_fb diff diff_fb vcm_fb servo servo_fb vb_rf vb_rf_fb amp zc
 +   vcm_sh vref_sh vref_zc zc_top zc_top zc_bot ibias vdd vdd_csa vss
 +   frontend amp_offset=150m
 
@@ -115,15 +118,15 @@ echo "csa_ugf_hz = $&csa_ugf_hz"
 echo "csa_pm_deg = $&csa_pm_deg"
 
 * vcm_sh replica
-alter v.xfe.xcsa.vrep_brk acmag=1
+alter vprobe_rep acmag=1
 ac dec 40 100 10g
-let v1 = v(xfe.xcsa.rep_g)
-let i1 = i(v.xfe.xcsa.vrep_brk)
-alter v.xfe.xcsa.vrep_brk acmag=0
+let v1 = v(vcm_fb)
+let i1 = i(vprobe_rep)
+alter vprobe_rep acmag=0
 alter iprobe_rep acmag=1
 ac dec 40 100 10g
 alter iprobe_rep acmag=0
-let t = tian(ac3.v1, ac3.i1, v(xfe.xcsa.rep_g), i(v.xfe.xcsa.vrep_brk))
+let t = tian(ac3.v1, ac3.i1, v(vcm_fb), i(vprobe_rep))
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
 meas ac replica_ugf_hz when tmag=1 fall=1
@@ -158,15 +161,15 @@ echo "shaper_pm_deg = $&shaper_pm_deg"
 alter rvss 0.5
 
 * shaper baseline servo (zb)
-alter v.xfe.xshaper.vsrv_brk acmag=1
+alter vprobe_srv acmag=1
 ac dec 40 100 10g
-let v1 = v(xfe.xshaper.srv_g)
-let i1 = i(v.xfe.xshaper.vsrv_brk)
-alter v.xfe.xshaper.vsrv_brk acmag=0
+let v1 = v(servo_fb)
+let i1 = i(vprobe_srv)
+alter vprobe_srv acmag=0
 alter iprobe_srv acmag=1
 ac dec 40 100 10g
 alter iprobe_srv acmag=0
-let t = tian(ac7.v1, ac7.i1, v(xfe.xshaper.srv_g), i(v.xfe.xshaper.vsrv_brk))
+let t = tian(ac7.v1, ac7.i1, v(servo_fb), i(vprobe_srv))
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
 meas ac servo_ugf_hz when tmag=1 fall=1
@@ -196,15 +199,15 @@ echo "diff_ugf_hz = $&diff_ugf_hz"
 echo "diff_pm_deg = $&diff_pm_deg"
 
 * Rf gate replica
-alter v.xfe.xbias.vrfg_brk acmag=1
+alter vprobe_rfg acmag=1
 ac dec 40 100 10g
-let v1 = v(xfe.xbias.rfg)
-let i1 = i(v.xfe.xbias.vrfg_brk)
-alter v.xfe.xbias.vrfg_brk acmag=0
+let v1 = v(vb_rf_fb)
+let i1 = i(vprobe_rfg)
+alter vprobe_rfg acmag=0
 alter iprobe_rfg acmag=1
 ac dec 40 100 10g
 alter iprobe_rfg acmag=0
-let t = tian(ac11.v1, ac11.i1, v(xfe.xbias.rfg), i(v.xfe.xbias.vrfg_brk))
+let t = tian(ac11.v1, ac11.i1, v(vb_rf_fb), i(vprobe_rfg))
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
 meas ac rf_gate_ugf_hz when tmag=1 fall=1

@@ -3,7 +3,7 @@
 * Front-end currents, Rf gate, references and DAC string ends
 * ============================================================================
 
-.subckt bias ibias ib_csa vb_rf ib_sh ib_diff ib_cmp_amp ib_cmp_zc ib_fol1 ib_fol2 ib_fol3 ib_fol4 vcm_sh vref_sh vref_zc amp_top amp_bot zc_top zc_bot vdd vss
+.subckt bias ibias ib_csa vb_rf ib_sh ib_diff ib_cmp_amp ib_cmp_zc ib_fol1 ib_fol2 ib_fol3 ib_fol4 vb_rf_fb vcm_sh vref_sh vref_zc amp_top amp_bot zc_top zc_bot vdd vss
 
 * ---------------------------------------------------------------- reference
 XNref   ibias   ibias   vss     vss  sky130_fd_pr__nfet_01v8     w=4     l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA diode, long for matching
@@ -23,14 +23,16 @@ XNfol4  ib_fol4    ibias vss    vss  sky130_fd_pr__nfet_01v8     w=4     l=2    
 * ---------------------------------------------------------------- Rf gate
 * A diode-connected copy of the Rf stack, with its source and n-well on
 * vcm_sh, carries a fixed 40 nA. Rf then saturates only above 40 nA and
-* its resistance tracks 1/sqrt(2*I*beta) over the corners.
+* its resistance tracks 1/sqrt(2*I*beta) over the corners. The copy's gate
+* (vb_rf_fb) is tied to vb_rf at the top level, so the stability bench can
+* open the loop there.
 XNrfa   rf_p    ibias   vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=5     ad=0.29  as=0.29  pd=2.58   ps=2.58    $ 1 uA, 1/10 of the reference
 XPrfd   rf_p    rf_p    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 1 uA diode
 XPrfo   rf_n    rf_p    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 1 uA copy
 XNrfd   rf_n    rf_n    vss     vss     sky130_fd_pr__nfet_01v8     w=20    l=4     ad=5.8   as=5.8   pd=40.58  ps=40.58   $ wide diode, weak inversion
 XNrfs   vb_rf   rf_n    vss     vss     sky130_fd_pr__nfet_01v8     w=1.33  l=4     ad=0.39  as=0.39  pd=3.24   ps=3.24    $ 40 nA, low Vdsat for ss_cold headroom
-XPm1    rf_r    rfg     vcm_sh  vcm_sh  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4   ad=0.12  as=0.12  pd=1.42   ps=1.42    $ copy of the Rf unit
-XPm2    vb_rf   rfg     rf_r    vcm_sh  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4   ad=0.12  as=0.12  pd=1.42   ps=1.42    $ copy of the Rf unit
+XPm1    rf_r    vb_rf_fb vcm_sh vcm_sh  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4   ad=0.12  as=0.12  pd=1.42   ps=1.42    $ copy of the Rf unit
+XPm2    vb_rf   vb_rf_fb rf_r   vcm_sh  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8.4   ad=0.12  as=0.12  pd=1.42   ps=1.42    $ copy of the Rf unit
 XCrf    vb_rf   vss                     sky130_fd_pr__cap_mim_m3_1  w=22    l=22
 
 * ---------------------------------------------------------------- references at 5/9 vdd
@@ -70,8 +72,5 @@ XCat    amp_top vss                  sky130_fd_pr__cap_mim_m3_1  w=31    l=31   
 XCab    amp_bot vss                  sky130_fd_pr__cap_mim_m3_1  w=31    l=31                                        $ 1.9 pF
 XCzt    zc_top  vss                  sky130_fd_pr__cap_mim_m3_1  w=31    l=31                                        $ 1.9 pF
 XCzb    zc_bot  vss                  sky130_fd_pr__cap_mim_m3_1  w=31    l=31                                        $ 1.9 pF
-
-* Zero-volt break of the Rf gate loop for the stability bench, a wire elsewhere
-Vrfg_brk rfg    vb_rf   0
 
 .ends bias

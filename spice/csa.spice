@@ -3,7 +3,7 @@
 * Folded-cascode charge amplifier with pole-zero network
 * ============================================================================
 
-.subckt csa in test_in out fb pz vcm_sh vb_rf ib_csa vdd_csa vdd vss
+.subckt csa in test_in out fb pz vcm_sh vcm_fb vb_rf ib_csa vdd_csa vdd vss
 
 * ---------------------------------------------------------------- bias
 XPref   ib_csa  ib_csa  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=4      l=1             ad=1.16     as=1.16     pd=8.58      ps=8.58      $ 10 uA diode
@@ -90,16 +90,14 @@ XRp2    out     vb_rf   pz_m    pz      sky130_fd_pr__pfet_01v8_lvt  w=0.42   l=
 
 * ---------------------------------------------------------------- replica for vcm_sh
 * A 1/40 copy of the amplifier with its output on its own input gives the
-* output DC at the same current densities.
-XPrep   drn_r   rep_g   vdd_csa vdd_csa sky130_fd_pr__pfet_01v8_lvt  w=100    l=0.5   nf=10   ad=29       as=29       pd=200.58    ps=200.58    $ 46 uA, 1/40 of input
+* output DC at the same current densities. The loop closes at the top level
+* (vcm_fb to vcm_sh), so the stability bench can open it there.
+XPrep   drn_r   vcm_fb  vdd_csa vdd_csa sky130_fd_pr__pfet_01v8_lvt  w=100    l=0.5   nf=10   ad=29       as=29       pd=200.58    ps=200.58    $ 46 uA, 1/40 of input
 XPicr   fold_r  vb_ic   drn_r   vdd_csa sky130_fd_pr__pfet_01v8_lvt  w=12.5   l=0.35  nf=2    ad=3.625    as=3.625    pd=25.58     ps=25.58     $ 1/40 of input cascode
 XNsrep  fold_r  sink_b  srep_s  vss     sky130_fd_pr__nfet_01v8      w=9      l=0.5           ad=2.61     as=2.61     pd=18.58     ps=18.58     $ 1/40 of sink
 XRsrep  srep_s  vss     vss             sky130_fd_pr__res_high_po    w=1      l=27.8                                                  $ 9.33 k, 40x the sink resistor plus the replica trim
 XNcrep  vcm_sh  cas_b   fold_r  vss     sky130_fd_pr__nfet_01v8      w=1      l=0.5           ad=0.29     as=0.29     pd=2.58      ps=2.58      $ 1/40 of cascode
 XPlrep  vcm_sh  load_b  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=12     l=8             ad=3.48     as=3.48     pd=24.58     ps=24.58     $ 1/40 of load
 XCvcm   vcm_sh  vss                     sky130_fd_pr__cap_mim_m3_1   w=44     l=44                                                    $ 4 pF, dominant pole of the replica loop
-
-* Zero-volt break of the replica loop for the stability bench, a wire elsewhere
-Vrep_brk rep_g  vcm_sh  0
 
 .ends csa

@@ -3,7 +3,7 @@
 * CR-RC shaping amplifier with tracked baseline current
 * ============================================================================
 
-.subckt shaper in out fb vcm_sh vref_sh ib_sh vdd vss
+.subckt shaper in out fb vcm_sh vref_sh ib_sh servo servo_fb vdd vss
 
 * ---------------------------------------------------------------- bias
 XPref   ib_sh   ib_sh   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=4.2   l=1     ad=1.22  as=1.22  pd=8.98   ps=8.98    $ 10 uA diode
@@ -48,9 +48,9 @@ XRc4    rc3     zb      vss             sky130_fd_pr__res_high_po   w=0.5   l=26
 * the signal unfiltered. The pfet copy drops only 70 mV, since sum sits at
 * vcm_sh and at ff_hot that leaves 0.28 V below vdd. With 0.2 V there it
 * went into triode and the baseline rose 93 mV.
-XNb     zb      srv_g   nb_s    vss     sky130_fd_pr__nfet_01v8     w=0.42  l=8             ad=0.12  as=0.12  pd=1.42   ps=1.42    $ sinks the Rcopy current
-XRnb    nb_s    vss     vss             sky130_fd_pr__res_high_po   w=0.35  l=351                                                     $ 327 k, puts bg near the servo diode
-XNbc    zd      bg      nbc_s   vss     sky130_fd_pr__nfet_01v8     w=0.42  l=8             ad=0.12  as=0.12  pd=1.42   ps=1.42    $ copy of Nb, long against Vds mismatch
+XNb     zb      servo_fb nb_s   vss     sky130_fd_pr__nfet_01v8     w=0.42  l=8             ad=0.12  as=0.12  pd=1.42   ps=1.42    $ sinks the Rcopy current
+XRnb    nb_s    vss     vss             sky130_fd_pr__res_high_po   w=0.35  l=351                                                     $ 327 k, puts the servo output near its diode
+XNbc    zd      servo   nbc_s   vss     sky130_fd_pr__nfet_01v8     w=0.42  l=8             ad=0.12  as=0.12  pd=1.42   ps=1.42    $ copy of Nb, long against Vds mismatch
 XRnbc   nbc_s   vss     vss             sky130_fd_pr__res_high_po   w=0.35  l=351                                                     $ 327 k
 XPzd    zdd     zd      pzd_s   vdd     sky130_fd_pr__pfet_01v8_lvt w=8     l=4             ad=2.32  as=2.32  pd=16.58  ps=16.58   $ diode through Rx
 XRpzd   vdd     pzd_s   vss             sky130_fd_pr__res_high_po   w=0.35  l=128                                                     $ 120 k, 70 mV at 0.55 uA
@@ -61,17 +61,16 @@ XRpac   vdd     pac_s   vss             sky130_fd_pr__res_high_po   w=0.35  l=12
 * similar Vsd. The copy error would otherwise shift the baseline by mV.
 * Near 310 k the copy reaches its triode edge at ff_hot.
 XRx     zdd     zd      vss             sky130_fd_pr__res_high_po   w=0.35  l=360                                                     $ 336 k
-XCbg    bg      vss                     sky130_fd_pr__cap_mim_m3_1  w=23    l=23                                                      $ 1 pF, dominant pole
+XCbg    servo   vss                     sky130_fd_pr__cap_mim_m3_1  w=23    l=23                                                      $ 1 pF, dominant pole
 Cw_zb   zb      vss     3f   $ estimated wire load
 
-* zb servo, holds zb at vref_sh
+* zb servo, holds zb at vref_sh. Its output servo reaches XNb through
+* servo_fb, which the top level ties to it, so the stability bench can open
+* the loop there.
 XNsb1   sb1     zb      sbt     vss     sky130_fd_pr__nfet_01v8_lvt w=2     l=1             ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 1 uA
-XNsb2   bg      vref_sh sbt     vss     sky130_fd_pr__nfet_01v8_lvt w=2     l=1             ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 1 uA
+XNsb2   servo   vref_sh sbt     vss     sky130_fd_pr__nfet_01v8_lvt w=2     l=1             ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 1 uA
 XPsb1   sb1     sb1     vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=1     l=2             ad=0.29  as=0.29  pd=2.58   ps=2.58
-XPsb2   bg      sb1     vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=1     l=2             ad=0.29  as=0.29  pd=2.58   ps=2.58
+XPsb2   servo   sb1     vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=1     l=2             ad=0.29  as=0.29  pd=2.58   ps=2.58
 XNsbt   sbt     nb      vss     vss     sky130_fd_pr__nfet_01v8     w=1     l=2.5           ad=0.29  as=0.29  pd=2.58   ps=2.58    $ 2 uA tail
-
-* Zero-volt break of the servo loop for the stability bench, a wire elsewhere
-Vsrv_brk srv_g  bg      0
 
 .ends shaper
