@@ -14,7 +14,8 @@ MIP_COULOMB = 3.84e-15
 
 # Columns written by the channel bench
 COLUMNS = ("time", "test_src", "q_test", "hit_n", "amp", "cal_done",
-           "vdd_src", "i_vdd", "vdd_csa_src", "i_vdd_csa")
+           "vdd_src", "i_vdd", "vdd_csa_src", "i_vdd_csa", "dvdd_src", "i_dvdd")
+SUPPLIES = (("vdd_src", "i_vdd"), ("vdd_csa_src", "i_vdd_csa"), ("dvdd_src", "i_dvdd"))
 
 # Hit windows
 EARLY_S = 10e-9          # a hit sooner than this follows the amplitude, not the crossing
@@ -164,10 +165,10 @@ def analyse(table, walk_range=(0.5, 3.0), tolerance=0.02):
         if hit_rise is not None:
             width_hit_ns = (hit_rise - one.hits[0]) * 1e9
 
-    # idle power in the empty slot
+    # idle power in the empty slot, every supply pin
     start, stop = cal_done + 100e-9, steps[0].time - 20e-9
-    power = (window_mean(time, -table["vdd_src"] * table["i_vdd"], start, stop)
-             + window_mean(time, -table["vdd_csa_src"] * table["i_vdd_csa"], start, stop))
+    power = sum(window_mean(time, -table[volts] * table[amps], start, stop)
+                for volts, amps in SUPPLIES)
 
     return ChannelResult(cal_done=cal_done, steps=steps, hit_errors=hit_errors, errors=errors,
                          walk_ns=walk_ns, width_ns=width_ns, width_hit_ns=width_hit_ns,

@@ -60,6 +60,8 @@ def channel_table(steps, delays, width=60e-9, hit_width=35e-9, cal_done=1e-6,
         "i_vdd": np.full_like(time, -1.0e-3),
         "vdd_csa_src": np.full_like(time, VDD),
         "i_vdd_csa": np.full_like(time, -1.4e-3),
+        "dvdd_src": np.full_like(time, VDD),
+        "i_dvdd": np.full_like(time, -0.1e-3),
     }
 
 

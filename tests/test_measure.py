@@ -122,7 +122,7 @@ def test_width_and_power_known_answer():
     result = channel.analyse(table)
     assert result.width_ns == pytest.approx(60.0, abs=0.05)
     assert result.width_hit_ns == pytest.approx(35.0, abs=0.05)
-    assert result.power_mw == pytest.approx(1.8 * 1.0 + 1.8 * 1.4, rel=1e-3)
+    assert result.power_mw == pytest.approx(1.8 * 1.0 + 1.8 * 1.4 + 1.8 * 0.1, rel=1e-3)
 
 
 def test_width_is_read_at_the_amplitude_output():
