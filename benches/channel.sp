@@ -29,6 +29,9 @@ vvdd_csa  vdd_csa_src  0          {vdd_csa}
 rvdd_csa  vdd_csa_src  vdd_csa    0.5
 vvss      vss_src      0          0
 rvss      vss_src      vss        0.5
+vdvdd     dvdd_src     vdd_src    0
+rdvdd     dvdd_src     dvdd       0.5
+rdvss     vss_src      dvss       0.5
 iref      vdd_src      ibias      10u
 rref      vdd_src      ibias      10meg
 
@@ -71,18 +74,15 @@ rtest     test_src     test_in    50
 fmeter    qmeter       0          vtest      1
 cmeter    qmeter       0          1p
 rmeter    qmeter       0          1e15
-* The strip returns to the board ground at the far end of the vss feed, as
-* the detector does. Returned through the channel's own 0.5 ohm feed, the
-* zero-cross comparator's edges at rest couple back into the input (see the
-* pending list).
-cstrip    in           0          30p
-chit      hit_n        vss        20f
-cdone     cal_done     vss        20f
+cstrip    in           vss        30p
+chit      hit_n        dvss       20f
+cdone     cal_done     dvss       20f
 
 *------------------------------------------------------------------------------
 * channel
 *------------------------------------------------------------------------------
-xdut in test_in ibias clk rst_n thr5 thr4 thr3 thr2 thr1 thr0 hit_n cal_done vdd vdd_csa vss channel
+xdut in test_in ibias clk rst_n thr5 thr4 thr3 thr2 thr1 thr0 hit_n cal_done vdd vdd_csa vss dvdd dvss
++    channel
 
 .option klu
 
@@ -119,7 +119,7 @@ echo "test capacitor $&ctest F, MIP step $&vmip_meas V"
 alterparam probe = 0
 alterparam vmip = $&vmip_meas
 reset
-save v(test_src) v(qmeter) v(hit_n) v(xdut.amp) v(cal_done) v(vdd_src) i(vvdd) v(vdd_csa_src) i(vvdd_csa) v(xdut.csa_out) v(xdut.shaper) v(xdut.diff) v(xdut.zc)
+save v(test_src) v(qmeter) v(hit_n) v(xdut.amp) v(cal_done) v(vdd_src) i(vvdd) v(vdd_csa_src) i(vvdd_csa) v(dvdd_src) i(vdvdd) v(xdut.csa_out) v(xdut.shaper) v(xdut.diff) v(xdut.zc)
 
 * train
 tran 0.5n 8.45u 0 2n
@@ -129,13 +129,39 @@ let hit_n = v(hit_n)
 let amp = v(xdut.amp)
 let cal_done = v(cal_done)
 let vdd_src = v(vdd_src)
-let i_vdd = i(vvdd)
+let i_vdd = i(vvdd) - i(vdvdd)
 let vdd_csa_src = v(vdd_csa_src)
 let i_vdd_csa = i(vvdd_csa)
+let dvdd_src = v(dvdd_src)
+let i_dvdd = i(vdvdd)
 let csa_out = v(xdut.csa_out)
 let shaper = v(xdut.shaper)
 let diff = v(xdut.diff)
 let zc = v(xdut.zc)
-wrdata channel.txt test_src q_test hit_n amp cal_done vdd_src i_vdd vdd_csa_src i_vdd_csa csa_out shaper diff zc
+wrdata channel.txt test_src q_test hit_n amp cal_done vdd_src i_vdd vdd_csa_src i_vdd_csa dvdd_src i_dvdd csa_out shaper diff zc
+
+* rest between cal_done and the first charge
+let half = 0.5*vdd_src[0]
+meas tran done_at when v(cal_done)=$&half rise=1
+if done_at ge 3.3u
+  echo "error: cal_done rises at $&done_at s, after the rest window opens"
+  quit 1
+end
+meas tran rest_diff pp v(xdut.diff) from=3.3u to=4.0u
+meas tran rest_shaper pp v(xdut.shaper) from=3.3u to=4.0u
+meas tran rest_i_dvdd avg i(vdvdd) from=3.3u to=4.0u
+let rest_diff_pp_mv = 1000*rest_diff
+let rest_shaper_pp_mv = 1000*rest_shaper
+let dvdd_power_mw = -1000*vdd_src[0]*rest_i_dvdd
+let zc_high = v(xdut.zc) gt half
+let window = (time ge 3.3u) * (time le 4.0u)
+let last = length(zc_high) - 1
+let before = last - 1
+let rest_edges = abs(zc_high[1,$&last] - zc_high[0,$&before]) * window[1,$&last]
+let rest_zc_edges = mean(rest_edges)*length(rest_edges)
+echo "rest_diff_pp_mv = $&rest_diff_pp_mv"
+echo "rest_shaper_pp_mv = $&rest_shaper_pp_mv"
+echo "rest_zc_edges = $&rest_zc_edges"
+echo "dvdd_power_mw = $&dvdd_power_mw"
 .endc
 .end

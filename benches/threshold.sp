@@ -27,6 +27,9 @@ vvdd_csa  vdd_csa_src  0          {vdd_csa}
 rvdd_csa  vdd_csa_src  vdd_csa    0.5
 vvss      vss_src      0          0
 rvss      vss_src      vss        0.5
+vdvdd     dvdd_src     vdd_src    0
+rdvdd     dvdd_src     dvdd       0.5
+rdvss     vss_src      dvss       0.5
 iref      vdd_src      ibias      10u
 rref      vdd_src      ibias      10meg
 
@@ -73,18 +76,15 @@ rtest     test_src     test_in    50
 fmeter    qmeter       0          vtest      1
 cmeter    qmeter       0          1p
 rmeter    qmeter       0          1e15
-* The strip returns to the board ground at the far end of the vss feed, as
-* the detector does. Returned through the channel's own 0.5 ohm feed, the
-* zero-cross comparator's edges at rest couple back into the input (see the
-* pending list).
-cstrip    in           0          30p
-chit      hit_n        vss        20f
-cdone     cal_done     vss        20f
+cstrip    in           vss        30p
+chit      hit_n        dvss       20f
+cdone     cal_done     dvss       20f
 
 *------------------------------------------------------------------------------
 * channel
 *------------------------------------------------------------------------------
-xdut in test_in ibias clk rst_n thr5 thr4 thr3 thr2 thr1 thr0 hit_n cal_done vdd vdd_csa vss channel
+xdut in test_in ibias clk rst_n thr5 thr4 thr3 thr2 thr1 thr0 hit_n cal_done vdd vdd_csa vss dvdd dvss
++    channel
 
 .option klu
 

@@ -4,7 +4,7 @@
 *==============================================================================
 
 .subckt channel in test_in ibias clk rst_n thr5 thr4 thr3 thr2 thr1 thr0
-+               hit_n cal_done vdd vdd_csa vss
++               hit_n cal_done vdd vdd_csa vss dvdd dvss
 
 *------------------------------------------------------------------------------
 * bias
@@ -29,13 +29,15 @@ xfol_amp_sig shaper  amp_sig ib_fol1 vdd vss follower
 xfol_amp_thr amp_dac amp_thr ib_fol2 vdd vss follower
 xfol_zc_sig  diff    zc_sig  ib_fol3 vdd vss follower
 xfol_zc_thr  zc_dac  zc_thr  ib_fol4 vdd vss follower
-xcmp_amp     amp_sig amp_thr amp ib_cmp_amp vdd vss comparator
-xcmp_zc      zc_sig  zc_thr  zc  ib_cmp_zc  vdd vss comparator
+* The amplitude comparator is always armed. The zero-cross comparator's
+* switching stage runs only while the hit gate's arm output is high.
+xcmp_amp     amp_sig amp_thr amp dvdd ib_cmp_amp vdd vss dvdd dvss comparator
+xcmp_zc      zc_sig  zc_thr  zc  arm  ib_cmp_zc  vdd vss dvdd dvss comparator
 
-xdac_amp amp7 amp6 amp5 amp4 amp3 amp2 amp1 amp0 amp_dac amp_top amp_bot vdd vss dac
-xdac_zc  zc7 zc6 zc5 zc4 zc3 zc2 zc1 zc0 zc_dac zc_top zc_bot vdd vss dac
+xdac_amp amp7 amp6 amp5 amp4 amp3 amp2 amp1 amp0 amp_dac amp_top amp_bot vdd vss dvdd dvss dac
+xdac_zc  zc7 zc6 zc5 zc4 zc3 zc2 zc1 zc0 zc_dac zc_top zc_bot vdd vss dvdd dvss dac
 
-xhit amp zc cal_done hit_n vdd vss hitgate
+xhit amp zc cal_done hit_n arm vss dvdd dvss hitgate
 
 *------------------------------------------------------------------------------
 * estimated wire loads
@@ -53,6 +55,7 @@ Cw_zc_sig   zc_sig   vss  5f
 Cw_zc_thr   zc_thr   vss  5f
 Cw_amp      amp      vss  10f
 Cw_zc       zc       vss  10f
+Cw_arm      arm      vss  10f
 Cw_vcm_sh   vcm_sh   vss  10f
 Cw_vb_rf    vb_rf    vss  10f
 
@@ -63,6 +66,8 @@ Cw_vb_rf    vb_rf    vss  10f
 * nets most significant bit first:
 *   din  = {clk, rst_n, amp, zc, thr_offset[5:0]}
 *   dout = {cal_done, amp_code[7:0], zc_code[7:0]}
+* The output bridges swing from 0 to the corner's supply, the levels of
+* dvss and dvdd, which power the sequencer on silicon.
 .model logic_in  adc_bridge in_low={0.45*vdd} in_high={0.55*vdd}
 +                rise_delay=100p fall_delay=100p
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p

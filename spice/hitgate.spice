@@ -1,61 +1,71 @@
 * ============================================================================
 * hitgate.spice
-* Held zero-cross state and hit output
+* Held zero-cross state, arming and hit output
 * ============================================================================
 
-.subckt hitgate amp zc cal_done hit_n vdd vss
+.subckt hitgate amp zc cal_done hit_n arm vss dvdd dvss
 
 * ----------------------------------------------------------------------------
 * Input inverters
 * ----------------------------------------------------------------------------
-XMPAMPB  ampb   amp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ unit inverter
-XMNAMPB  ampb   amp    vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
-XMPCALB  calb   cal_done vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58 
-XMNCALB  calb   cal_done vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
-XMPZCB   zcb    zc     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58 
-XMNZCB   zcb    zc     vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
+XMPAMPB  ampb    amp      dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ unit inverter
+XMNAMPB  ampb    amp      dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMPCALB  calb    cal_done dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNCALB  calb    cal_done dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMPZCB   zcb     zc       dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNZCB   zcb     zc       dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+
+* ----------------------------------------------------------------------------
+* Arming
+* ----------------------------------------------------------------------------
+* arm = amp or not cal_done. It enables the zero-cross comparator's switching
+* stage, so nothing on the zero-cross path moves at rest after calibration.
+XMPARM1  arm     ampb     dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ two-input NAND
+XMPARM2  arm     cal_done dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNARM1  arm     ampb     armx   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ stacked nfets doubled
+XMNARM2  armx    cal_done dvss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------
 * Amplitude rising-edge delay
 * ----------------------------------------------------------------------------
 * The RC sets about 4 ns at tt and stays above 2 ns at the fast corner,
 * while the NOR lets a falling amp through at once.
-XRAD     ampb   rca    vss         sky130_fd_pr__res_high_po w=0.35 l=107                           $ 100 kohm
-XCAD     rca    vss                sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5                               $ 60 fF, tau 6 ns
-XMPRCA1  rca1   rca    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ squares the slow RC edge
-XMNRCA1  rca1   rca    vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
-XMPRCA2  rca2   rca1   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58 
-XMNRCA2  rca2   rca1   vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
-XMPAMPDA ampdx  ampb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ stacked pfets doubled
-XMPAMPDB ampd   rca2   ampdx  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58 
-XMNAMPDA ampd   ampb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
-XMNAMPDB ampd   rca2   vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
+XRAD     ampb    rca      vss          sky130_fd_pr__res_high_po  w=0.35 l=107              $ 100 kohm
+XCAD     rca     dvss                  sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5               $ 60 fF, tau 6 ns
+XMPRCA1  rca1    rca      dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ squares the slow RC edge
+XMNRCA1  rca1    rca      dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMPRCA2  rca2    rca1     dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNRCA2  rca2    rca1     dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMPAMPDA ampdx   ampb     dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ stacked pfets doubled
+XMPAMPDB ampd    rca2     ampdx  dvdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMNAMPDA ampd    ampb     dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMNAMPDB ampd    rca2     dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
 
 * ----------------------------------------------------------------------------
 * Long zero-cross low
 * ----------------------------------------------------------------------------
 * zclong rises when zc has been low for about 3 ns and falls with zc.
-XRZL     zcb    rcz    vss         sky130_fd_pr__res_high_po w=0.35 l=77                            $ 72 kohm
-XCZL     rcz    vss                sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5                               $ 60 fF, tau 4.3 ns
-XMPRCZ1  rcz1   rcz    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ squares the slow RC edge
-XMNRCZ1  rcz1   rcz    vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
-XMPZCLA  zclx   zc     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58 
-XMPZCLB  zclong rcz1   zclx   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58 
-XMNZCLA  zclong zc     vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
-XMNZCLB  zclong rcz1   vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
+XRZL     zcb     rcz      vss          sky130_fd_pr__res_high_po  w=0.35 l=77               $ 72 kohm
+XCZL     rcz     dvss                  sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5               $ 60 fF, tau 4.3 ns
+XMPRCZ1  rcz1    rcz      dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ squares the slow RC edge
+XMNRCZ1  rcz1    rcz      dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMPZCLA  zclx    zc       dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMPZCLB  zclong  rcz1     zclx   dvdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMNZCLA  zclong  zc       dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMNZCLB  zclong  rcz1     dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
 
 * ----------------------------------------------------------------------------
 * Clear
 * ----------------------------------------------------------------------------
 * rstb = amp and cal_done and not zclong
-XMPRS1   rsx1   ampb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58   $ three stacked pfets tripled
-XMPRS2   rsx2   calb   rsx1   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58 
-XMPRS3   rstb   zclong rsx2   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58 
-XMNRS1   rstb   ampb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
-XMNRS2   rstb   calb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
-XMNRS3   rstb   zclong vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
-XMPRST   rst    rstb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58 
-XMNRST   rst    rstb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
+XMPRS1   rsx1    ampb     dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58  $ three stacked pfets tripled
+XMPRS2   rsx2    calb     rsx1   dvdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58
+XMPRS3   rstb    zclong   rsx2   dvdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58
+XMNRS1   rstb    ampb     dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMNRS2   rstb    calb     dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMNRS3   rstb    zclong   dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMPRST   rst     rstb     dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNRST   rst     rstb     dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
 
 * ----------------------------------------------------------------------------
 * Clock
@@ -63,58 +73,58 @@ XMNRST   rst    rstb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.14
 * The clock edge must trail the clear release, so a zc edge that ends
 * zclong still clocks a cleared flip-flop. The MIM load on ck2 adds about
 * 0.3 ns because the three-pfet stack in the clear NOR rises slowly.
-XMPCK1   ck1    zc     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ unit inverter chain
-XMNCK1   ck1    zc     vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
-XMPCK2   ck2    ck1    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58 
-XMNCK2   ck2    ck1    vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
-XCCK     ck2    vss                sky130_fd_pr__cap_mim_m3_1 w=3 l=3                                   $ 18 fF clock skew load
-XMPCK3   ck3    ck2    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58 
-XMNCK3   ck3    ck2    vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
-XMPCK4   ck4    ck3    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58 
-XMNCK4   ck4    ck3    vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
-XMPCK5   clkb   ck4    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58 
-XMNCK5   clkb   ck4    vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
-XMPCK6   clk    clkb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58 
-XMNCK6   clk    clkb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
+XMPCK1   ck1     zc       dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ unit inverter chain
+XMNCK1   ck1     zc       dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMPCK2   ck2     ck1      dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNCK2   ck2     ck1      dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XCCK     ck2     dvss                  sky130_fd_pr__cap_mim_m3_1 w=3 l=3                   $ 18 fF clock skew load
+XMPCK3   ck3     ck2      dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNCK3   ck3     ck2      dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMPCK4   ck4     ck3      dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNCK4   ck4     ck3      dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMPCK5   clkb    ck4      dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNCK5   clkb    ck4      dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMPCK6   clk     clkb     dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNCK6   clk     clkb     dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
 
 * ----------------------------------------------------------------------------
 * Flip-flop
 * ----------------------------------------------------------------------------
-XMNTG1   ampd   clkb   m      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ minimum transmission gate
-XMPTG1   ampd   clk    m      vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58 
-XMPMBA   mb     m      vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ master with clear
-XMPMBB   mb     rstb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58 
-XMNMBA   mb     m      mbx    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58 
-XMNMBB   mbx    rstb   vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58 
-XMPMF    mf     mb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58 
-XMNMF    mf     mb     vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
-XMNTG2   mf     clk    m      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
-XMPTG2   mf     clkb   m      vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58 
-XMNTG3   mb     clk    s      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
-XMPTG3   mb     clkb   s      vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58 
-XMPHLDA  hldx   s      vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ slave with clear
-XMPHLDB  held   rst    hldx   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58 
-XMNHLDA  held   s      vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
-XMNHLDB  held   rst    vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
-XMPSF    sf     held   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58 
-XMNSF    sf     held   vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
-XMNTG4   sf     clkb   s      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58 
-XMPTG4   sf     clk    s      vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58 
-Cw_clk   clk    vss    3f                                                                   $ estimated wire load
-Cw_clkb  clkb   vss    3f                                                                   $ estimated wire load
+XMNTG1   ampd    clkb     m      vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ minimum transmission gate
+XMPTG1   ampd    clk      m      dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMPMBA   mb      m        dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ master with clear
+XMPMBB   mb      rstb     dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNMBA   mb      m        mbx    vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNMBB   mbx     rstb     dvss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMPMF    mf      mb       dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNMF    mf      mb       dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMNTG2   mf      clk      m      vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMPTG2   mf      clkb     m      dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNTG3   mb      clk      s      vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMPTG3   mb      clkb     s      dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMPHLDA  hldx    s        dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ slave with clear
+XMPHLDB  held    rst      hldx   dvdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMNHLDA  held    s        dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMNHLDB  held    rst      dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMPSF    sf      held     dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNSF    sf      held     dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMNTG4   sf      clkb     s      vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMPTG4   sf      clk      s      dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+Cw_clk   clk     vss      3f                                                                   $ estimated wire load
+Cw_clkb  clkb    vss      3f                                                                   $ estimated wire load
 
 * ----------------------------------------------------------------------------
 * Hit output
 * ----------------------------------------------------------------------------
-XMPH1    hn3    amp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ three-input NAND, nfets tripled
-XMPH2    hn3    held   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58 
-XMPH3    hn3    cal_done vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58 
-XMNH1    hn3    amp    hx1    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58 
-XMNH2    hx1    held   hx2    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58 
-XMNH3    hx2    cal_done vss    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58 
-XMPHA    hitp   hn3    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ fanout of four into the driver
-XMNHA    hitp   hn3    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58 
-XMPHD    hit_n  hitp   vdd    vdd  sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58  $ driver for 20 fF
-XMNHD    hit_n  hitp   vss    vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58 
+XMPH1    hn3     amp      dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ three-input NAND, nfets tripled
+XMPH2    hn3     held     dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMPH3    hn3     cal_done dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNH1    hn3     amp      hx1    vss   sky130_fd_pr__nfet_01v8 w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58
+XMNH2    hx1     held     hx2    vss   sky130_fd_pr__nfet_01v8 w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58
+XMNH3    hx2     cal_done dvss   vss   sky130_fd_pr__nfet_01v8 w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58
+XMPHA    hitp    hn3      dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ fanout of four into the driver
+XMNHA    hitp    hn3      dvss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMPHD    hit_n   hitp     dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=6    l=0.15  ad=1.74   as=1.74   pd=12.58 ps=12.58 $ driver for 20 fF
+XMNHD    hit_n   hitp     dvss   vss   sky130_fd_pr__nfet_01v8 w=3    l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58
 
 .ends hitgate

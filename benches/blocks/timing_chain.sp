@@ -13,12 +13,14 @@ timing chain: differentiator, follower pairs, comparators and hit gate
 * ----------------------------------------------------------------------------
 * Supplies, bias and references
 * ----------------------------------------------------------------------------
-.param vsup=1.8 q=1 t0=10n tau=18n t2=1 thamp=0 thzc=0
+.param vsup=1.8 q=1 t0=10n tau=18n t2=1 thamp=0 thzc=0 done=0
 Vdd_d   vdd_d   0 {vsup}
 Vdd_f   vdd_f   0 {vsup}
 Vdd_cz  vdd_cz  0 {vsup}
 Vdd_ca  vdd_ca  0 {vsup}
 Vdd_h   vdd_h   0 {vsup}
+Rdvdd   vdd_h   dvdd 0.5
+Rdvss   0       dvss 0.5
 Vref    vref    0 {vsup*5/9}
 Ibd     ibd     0 10u
 Ibf1    ibf1    0 10u
@@ -39,7 +41,7 @@ Vthzc   thzc_n  0 {vsup*5/9 + thzc}
 Bsh shp 0 V = {vsup*5/9} + (time > t0 ? q*0.08*((time-t0)/tau)*exp(1-(time-t0)/tau) : 0)
 + + (time > t0+t2 ? q*0.08*((time-t0-t2)/tau)*exp(1-(time-t0-t2)/tau) : 0)
 Rsh shp sh 100
-Vcal cal 0 {vsup}
+Vcal cal 0 {vsup*done}
 Rcal cal cal_done 1k
 
 * ----------------------------------------------------------------------------
@@ -48,18 +50,20 @@ Rcal cal cal_done 1k
 Xd    sh   dout dout vref ibd vdd_d 0 differentiator
 Xfz1  dout fzp  ibf1 vdd_f 0 follower
 Xfz2  thzc_n fzn ibf2 vdd_f 0 follower
-Xcz   fzp  fzn  zc   ibcz vdd_cz 0 comparator
+Xcz   fzp  fzn  zc   arm  ibcz vdd_cz 0 dvdd dvss comparator
 Xfa1  sh   fap  ibf3 vdd_f 0 follower
 Xfa2  thamp_n fan ibf4 vdd_f 0 follower
-Xca   fap  fan  amp  ibca vdd_ca 0 comparator
-Xh    amp  zc   cal_done hit_n vdd_h 0 hitgate
-Cl    hit_n 0 20f
+Xca   fap  fan  amp  dvdd ibca vdd_ca 0 dvdd dvss comparator
+Xh    amp  zc   cal_done hit_n arm 0 dvdd dvss hitgate
+Cl    hit_n dvss 20f
+Carm  arm   dvss 10f
 
 .control
 set num_threads=1
 set vs = 1.8
 
-* Trip points of both comparators with their follower pairs
+* Trip points of both comparators with their follower pairs, with cal_done
+* low so that the zero-cross comparator is armed
 op
 let base=v(dout)
 set bv="$&base"
@@ -79,14 +83,16 @@ meas dc tripz when v(zc)=0.9
 let thz = tripz - $vrs - 0.0005
 let tripzo = (tripz - $bv) * 1000
 set thzs="$&thz"
+set tripzos="$&tripzo"
 dc vthamp $vlos $vhis 0.00005
 meas dc tripa when v(amp)=0.9
 let tha = tripa - $vrs + 0.024
 let tripao = (tripa - $vrs) * 1000
 set thas="$&tha"
-echo "trip: zc pair trips $&tripzo mV from the dout baseline, amp pair $&tripao mV from vref"
+echo "trip: zc pair trips $tripzos mV from the dout baseline, amp pair $&tripao mV from vref"
 
-* Charge scan
+* Charge scan, calibrated
+alterparam done=1
 foreach qq 0.5 0.75 1 1.5 2 3 4
   alterparam q=$qq
   alterparam t2=1
@@ -111,11 +117,13 @@ foreach qq 0.5 0.75 1 1.5 2 3 4
   meas tran tar when v(amp)=0.9 rise=1
   meas tran taf when v(amp)=0.9 fall=1
   meas tran tzf when v(zc)=0.9 fall=1
+  meas tran tarm when v(arm)=0.9 rise=1
   let thr=(th-10e-9)*1e9
   let tzc=(tzr-10e-9)*1e9
   let width=(taf-tar)*1e9
-  let arm=(tar-tzf)*1e9
-  echo "q=$qq crossing_ns=$&tcr slope_mV_ns=$&slope dout_min=$&vmin zc_rise_ns=$&tzc hit_fall_ns=$&thr amp_width_ns=$&width amp_rise_after_zc_fall_ns=$&arm second_hit_fall=$&th2"
+  let armed=(tc-tarm)*1e9
+  let after=(taf-tzr)*1e9
+  echo "q=$qq crossing_ns=$&tcr slope_mV_ns=$&slope dout_min=$&vmin zc_rise_ns=$&tzc hit_fall_ns=$&thr amp_width_ns=$&width armed_before_crossing_ns=$&armed amp_after_zc_ns=$&after second_hit_fall=$&th2"
 end
 
 * Pulse pair 45 ns apart at 1 MIP
