@@ -18,28 +18,48 @@ XMNZCB   zcb     zc       dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad
 * ----------------------------------------------------------------------------
 * Arming
 * ----------------------------------------------------------------------------
-* arm = amp or not cal_done. It enables the zero-cross comparator's switching
-* stage, so nothing on the zero-cross path moves at rest after calibration.
-XMPARM1  arm     ampb     dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ two-input NAND
+* arm = amps or not cal_done. It enables the zero-cross comparator's
+* switching stage, so nothing on the zero-cross path moves at rest after
+* calibration.
+XMPARM1  arm     ampsb    dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ two-input NAND
 XMPARM2  arm     cal_done dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNARM1  arm     ampb     armx   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ stacked nfets doubled
+XMNARM1  arm     ampsb    armx   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ stacked nfets doubled
 XMNARM2  armx    cal_done dvss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------
-* Amplitude rising-edge delay
+* Amplitude window
 * ----------------------------------------------------------------------------
-* The RC sets about 4 ns at tt and stays above 2 ns at the fast corner,
-* while the NOR lets a falling amp through at once.
+* rca1 is amp delayed on both edges by the RC, about 4 ns at tt and above
+* 2 ns at the fast corner. It is the flip-flop's data, so a zero-cross edge
+* sets the hit only once the first lobe has held zc low, and still sets it
+* when a 0.5 MIP pulse under a 0.4 MIP threshold ends just before the
+* crossing. amps (amp or rca1) extends the hit, the clear and the arming
+* over the same window.
 XRAD     ampb    rca      vss          sky130_fd_pr__res_high_po  w=0.35 l=107              $ 100 kohm
 XCAD     rca     dvss                  sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5               $ 60 fF, tau 6 ns
 XMPRCA1  rca1    rca      dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ squares the slow RC edge
 XMNRCA1  rca1    rca      dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
 XMPRCA2  rca2    rca1     dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNRCA2  rca2    rca1     dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMPAMPDA ampdx   ampb     dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ stacked pfets doubled
-XMPAMPDB ampd    rca2     ampdx  dvdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMNAMPDA ampd    ampb     dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMNAMPDB ampd    rca2     dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMPAMPS1 amps    ampb     dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ two-input NAND
+XMPAMPS2 amps    rca2     dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNAMPS1 amps    ampb     ampsx  vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ stacked nfets doubled
+XMNAMPS2 ampsx   rca2     dvss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMPAMPSB ampsb   amps     dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ unit inverter
+XMNAMPSB ampsb   amps     dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+
+* ----------------------------------------------------------------------------
+* Calibration hold-off
+* ----------------------------------------------------------------------------
+* The clear is released about 25 ns after cal_done rises. The search leaves
+* both comparators near their trip points, and the apply step takes a few ns
+* to pull amp low, so a zero-cross edge in that time must not set the hit.
+XRCD     calb    rcd      vss          sky130_fd_pr__res_high_po  w=0.35 l=321              $ 300 kohm
+XCCD     rcd     dvss                  sky130_fd_pr__cap_mim_m3_1 w=8 l=8                   $ 130 fF, tau 38 ns
+XMPCD1   cald    rcd      dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ squares the slow RC edge
+XMNCD1   cald    rcd      dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMPCD2   caldb   cald     dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNCD2   caldb   cald     dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
 
 * ----------------------------------------------------------------------------
 * Long zero-cross low
@@ -57,12 +77,12 @@ XMNZCLB  zclong  rcz1     dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad
 * ----------------------------------------------------------------------------
 * Clear
 * ----------------------------------------------------------------------------
-* rstb = amp and cal_done and not zclong
-XMPRS1   rsx1    ampb     dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58  $ three stacked pfets tripled
-XMPRS2   rsx2    calb     rsx1   dvdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58
+* rstb = amps and cald and not zclong
+XMPRS1   rsx1    ampsb    dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58  $ three stacked pfets tripled
+XMPRS2   rsx2    caldb    rsx1   dvdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58
 XMPRS3   rstb    zclong   rsx2   dvdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58
-XMNRS1   rstb    ampb     dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMNRS2   rstb    calb     dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMNRS1   rstb    ampsb    dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMNRS2   rstb    caldb    dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
 XMNRS3   rstb    zclong   dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
 XMPRST   rst     rstb     dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNRST   rst     rstb     dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
@@ -90,8 +110,8 @@ XMNCK6   clk     clkb     dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad
 * ----------------------------------------------------------------------------
 * Flip-flop
 * ----------------------------------------------------------------------------
-XMNTG1   ampd    clkb     m      vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ minimum transmission gate
-XMPTG1   ampd    clk      m      dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNTG1   rca1    clkb     m      vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ minimum transmission gate
+XMPTG1   rca1    clk      m      dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMPMBA   mb      m        dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ master with clear
 XMPMBB   mb      rstb     dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNMBA   mb      m        mbx    vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -116,10 +136,10 @@ Cw_clkb  clkb    vss      3f                                                    
 * ----------------------------------------------------------------------------
 * Hit output
 * ----------------------------------------------------------------------------
-XMPH1    hn3     amp      dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ three-input NAND, nfets tripled
+XMPH1    hn3     amps     dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ three-input NAND, nfets tripled
 XMPH2    hn3     held     dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMPH3    hn3     cal_done dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNH1    hn3     amp      hx1    vss   sky130_fd_pr__nfet_01v8 w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58
+XMNH1    hn3     amps     hx1    vss   sky130_fd_pr__nfet_01v8 w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58
 XMNH2    hx1     held     hx2    vss   sky130_fd_pr__nfet_01v8 w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58
 XMNH3    hx2     cal_done dvss   vss   sky130_fd_pr__nfet_01v8 w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58
 XMPHA    hitp    hn3      dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ fanout of four into the driver
