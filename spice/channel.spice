@@ -3,23 +3,30 @@
 * Zero-cross strip readout channel, top level
 *==============================================================================
 
-.subckt channel in test_in ibias clk rst_n thr5 thr4 thr3 thr2 thr1 thr0
-+               hit_n cal_done vdd vdd_csa vss dvdd dvss
+*------------------------------------------------------------------------------
+* readout, every analog block with codes and cal_done as pins
+*------------------------------------------------------------------------------
+* Benches that set the codes themselves take this level. The channel below
+* adds the calibration sequencer.
+
+.subckt readout in test_in ibias amp7 amp6 amp5 amp4 amp3 amp2 amp1 amp0
++               zc7 zc6 zc5 zc4 zc3 zc2 zc1 zc0 cal_done amp zc hit_n
++               vdd vdd_csa vss dvdd dvss
 
 *------------------------------------------------------------------------------
 * bias
 *------------------------------------------------------------------------------
 xbias ibias ib_csa vb_rf ib_sh ib_diff ib_cmp_amp ib_cmp_zc
-+     ib_fol1 ib_fol2 ib_fol3 ib_fol4 vcm_sh vref_sh vref_zc
++     ib_fol1 ib_fol2 ib_fol3 ib_fol4 vb_rf vcm_sh vref_sh vref_zc
 +     amp_top amp_bot zc_top zc_bot vdd vss bias
 
 *------------------------------------------------------------------------------
 * signal path
 *------------------------------------------------------------------------------
-* The fb pins close each feedback loop here, so the stability bench can
-* open them with its probe.
-xcsa    in test_in csa_out csa_out pz vcm_sh vb_rf ib_csa vdd_csa vdd vss csa
-xshaper pz shaper shaper vcm_sh vref_sh ib_sh vdd vss shaper
+* Every feedback loop closes here (fb, vcm_fb, servo_fb and vb_rf_fb pins),
+* so the stability bench can open each with its probe.
+xcsa    in test_in csa_out csa_out pz vcm_sh vcm_sh vb_rf ib_csa vdd_csa vdd vss csa
+xshaper pz shaper shaper vcm_sh vref_sh ib_sh servo servo vdd vss shaper
 xdiff   shaper diff diff vref_zc ib_diff vdd vss differentiator
 
 *------------------------------------------------------------------------------
@@ -58,6 +65,19 @@ Cw_zc       zc       vss  10f
 Cw_arm      arm      vss  10f
 Cw_vcm_sh   vcm_sh   vss  10f
 Cw_vb_rf    vb_rf    vss  10f
+
+.ends readout
+
+*------------------------------------------------------------------------------
+* channel, the readout with its calibration sequencer
+*------------------------------------------------------------------------------
+
+.subckt channel in test_in ibias clk rst_n thr5 thr4 thr3 thr2 thr1 thr0
++               hit_n cal_done vdd vdd_csa vss dvdd dvss
+
+xreadout in test_in ibias amp7 amp6 amp5 amp4 amp3 amp2 amp1 amp0
++        zc7 zc6 zc5 zc4 zc3 zc2 zc1 zc0 cal_done amp zc hit_n
++        vdd vdd_csa vss dvdd dvss readout
 
 *------------------------------------------------------------------------------
 * calibration sequencer
