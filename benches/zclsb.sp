@@ -116,6 +116,11 @@ cw_arm      arm      vss  10f
 cw_vcm_sh   vcm_sh   vss  10f
 cw_vb_rf    vb_rf    vss  10f
 
+* Without an XSPICE device ngspice keeps trtol at 7, and the hit edges then
+* land up to 0.15 ns off. With trtol 1 they agree with a 20 ps step within
+* 5 ps, as in the channel bench.
+.option trtol=1
+
 .control
 set num_threads=1
 
