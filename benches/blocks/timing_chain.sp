@@ -58,6 +58,10 @@ Xh    amp  zc   cal_done hit_n arm 0 dvdd dvss hitgate
 Cl    hit_n dvss 20f
 Carm  arm   dvss 10f
 
+* Without an XSPICE device ngspice keeps trtol at 7, which puts the hit
+* edges up to 0.15 ns off.
+.option trtol=1
+
 .control
 set num_threads=1
 set vs = 1.8
