@@ -29,12 +29,12 @@ XMNARM2  armx    cal_done dvss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15  ad
 * ----------------------------------------------------------------------------
 * Amplitude window
 * ----------------------------------------------------------------------------
-* rca1 is amp delayed on both edges by the RC, about 4 ns at tt and above
-* 2 ns at the fast corner. It is the flip-flop's data, so a zero-cross edge
-* sets the hit only once the first lobe has held zc low, and still sets it
-* when a 0.5 MIP pulse under a 0.4 MIP threshold ends just before the
-* crossing. amps (amp or rca1) extends the hit, the clear and the arming
-* over the same window.
+* rca1 is amp delayed on both edges by the RC, 4.4 to 5.9 ns at tt and
+* 2.6 ns on the falling edge at ff_cold. It is the flip-flop's data, so a
+* zero-cross edge sets the hit only once the first lobe has held zc low, and
+* still sets it when a 0.5 MIP pulse under a 0.4 MIP threshold ends just
+* before the crossing. amps (amp or rca1) extends the hit, the clear and the
+* arming over the same window.
 XRAD     ampb    rca      vss          sky130_fd_pr__res_high_po  w=0.35 l=107              $ 100 kohm
 XCAD     rca     dvss                  sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5               $ 60 fF, tau 6 ns
 XMPRCA1  rca1    rca      dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ squares the slow RC edge
