@@ -94,6 +94,11 @@ xdut in test_in ibias a7 a6 a5 a4 a3 a2 a1 a0 z7 z6 z5 z4 z3 z2 z1 z0
 
 .option klu
 
+* Without an XSPICE device ngspice keeps trtol at 7, and the hit edges then
+* land up to 0.15 ns off. With trtol 1 they agree with a 20 ps step within
+* 5 ps, as in the channel bench.
+.option trtol=1
+
 .control
 set num_threads=1
 
