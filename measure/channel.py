@@ -112,13 +112,21 @@ def analyse(table, walk_range=(0.5, 3.0), tolerance=0.02):
     for hit in empty:
         errors.append(f"hit at {hit * 1e9:.1f} ns in the empty slot")
 
+    # A step owns the hits from EARLY_S after it until EARLY_S after the next
+    # step, so the hit of the first of a close pair still counts as its own
+    # when it lands just after the second charge. A hit sooner than EARLY_S
+    # after a step that no earlier step owns is early.
+    windows = []
     for index, step in enumerate(steps):
         stop = step.time + HIT_WINDOW_S
         if index + 1 < len(steps):
-            stop = min(stop, steps[index + 1].time)
-        owned = hit_edges[(hit_edges >= step.time) & (hit_edges < stop)]
-        step.early = int(np.sum(owned - step.time < EARLY_S))
-        step.hits = [float(hit) for hit in owned if hit - step.time >= EARLY_S]
+            stop = min(stop, steps[index + 1].time + EARLY_S)
+        windows.append((step.time + EARLY_S, stop))
+    for index, step in enumerate(steps):
+        start, stop = windows[index]
+        free_from = max(step.time, windows[index - 1][1]) if index else step.time
+        step.early = int(np.sum((hit_edges >= free_from) & (hit_edges < start)))
+        step.hits = [float(hit) for hit in hit_edges[(hit_edges >= start) & (hit_edges < stop)]]
         if step.early:
             errors.append(f"early hit after the {step.charge_mip:.2f} MIP step")
         if len(step.hits) != 1:

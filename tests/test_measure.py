@@ -187,6 +187,24 @@ def test_pair_may_start_while_the_first_hit_is_low():
     assert channel.analyse(table).hit_errors == 0
 
 
+def test_pair_hit_after_the_second_charge_belongs_to_the_first():
+    steps = [(FIRST + SLOT * (index + 1), mip) for index, mip in enumerate(CHARGES)]
+    pair = steps[-1][0] + SLOT
+    steps += [(pair, 1.0), (pair + 45e-9, 1.0)]
+    table = channel_table(steps, [46e-9] * len(steps), width=60e-9, hit_width=15e-9)
+    result = channel.analyse(table)
+    assert result.hit_errors == 0
+    assert [step.delay for step in result.steps[-2:]] == pytest.approx([46e-9, 46e-9], abs=0.05e-9)
+
+
+def test_pair_with_one_hit_late_counts_a_miss():
+    steps = [(FIRST + SLOT * (index + 1), mip) for index, mip in enumerate(CHARGES)]
+    pair = steps[-1][0] + SLOT
+    steps += [(pair, 1.0), (pair + 45e-9, 1.0)]
+    table = channel_table(steps, [46e-9] * (len(steps) - 1) + [None], width=60e-9, hit_width=15e-9)
+    assert channel.analyse(table).hit_errors == 1
+
+
 def test_missing_cal_done_fails():
     _, table = train({})
     table["cal_done"] = np.zeros_like(table["time"])
