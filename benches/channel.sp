@@ -120,7 +120,7 @@ end
 save v(test_bus) v(probe_src) v(pmeter) v(qmeter) v(hit_n) v(xdut.amp) v(cal_done) v(vdd_src) i(vvdd) v(vdd_csa_src) i(vvdd_csa) v(dvdd_src) i(vdvdd) v(xdut.xreadout.csa_out) v(xdut.xreadout.shaper) v(xdut.xreadout.diff) v(xdut.zc)
 
 * train
-tran 0.05n 8.45u 0 5n
+tran 0.05n 8.45u 0 2n
 meas tran qprobe find v(pmeter) at=100n
 if qprobe le 0
   echo "error: no probe charge"

@@ -124,7 +124,7 @@ end
 save v(test_bus) v(probe_src) v(pmeter) v(qmeter) v(thr_value) v(xdut.amp) v(xdut.xreadout.shaper) v(cal_done) v(vdd_src) v(xdut.xreadout.amp_top) v(xdut.xreadout.amp_bot) v(xdut.xreadout.zc_top) v(xdut.xreadout.zc_bot) v(xdut.amp7) v(xdut.amp6) v(xdut.amp5) v(xdut.amp4) v(xdut.amp3) v(xdut.amp2) v(xdut.amp1) v(xdut.amp0) v(xdut.zc7) v(xdut.zc6) v(xdut.zc5) v(xdut.zc4) v(xdut.zc3) v(xdut.zc2) v(xdut.zc1) v(xdut.zc0)
 
 * ladder
-tran 0.05n 7.4u 0 5n
+tran 0.05n 7.4u 0 2n
 meas tran qprobe find v(pmeter) at=100n
 if qprobe le 0
   echo "error: no probe charge"
