@@ -210,10 +210,21 @@ alter iprobe_rfg acmag=0
 let t = tian(ac11.v1, ac11.i1, v(vb_rf_fb), i(vprobe_rfg))
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
-meas ac rf_gate_ugf_hz when tmag=1 fall=1
-meas ac rf_gate_phase find tph at=rf_gate_ugf_hz
-let wraps = floor((tph[0] + 180)/360)
-let rf_gate_pm_deg = 180 + rf_gate_phase - 360*wraps
+let rf_gate_peak_gain = vecmax(tmag)
+echo "rf_gate_peak_gain = $&rf_gate_peak_gain"
+
+* Where the copy's 40 nA sink leaves saturation (slow nfets, cold), the
+* diode loop's gain stays below one. It cannot ring then, so its margin is
+* taken as 180 degrees, and the peak gain above shows the case.
+if rf_gate_peak_gain ge 1
+  meas ac rf_gate_ugf_hz when tmag=1 fall=1
+  meas ac rf_gate_phase find tph at=rf_gate_ugf_hz
+  let wraps = floor((tph[0] + 180)/360)
+  let rf_gate_pm_deg = 180 + rf_gate_phase - 360*wraps
+else
+  let rf_gate_ugf_hz = 0
+  let rf_gate_pm_deg = 180
+end
 echo "rf_gate_ugf_hz = $&rf_gate_ugf_hz"
 echo "rf_gate_pm_deg = $&rf_gate_pm_deg"
 

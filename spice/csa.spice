@@ -94,10 +94,13 @@ XRp2    out     vb_rf   pz_m    pz      sky130_fd_pr__pfet_01v8_lvt  w=0.42   l=
 * (vcm_fb to vcm_sh), so the stability bench can open it there.
 XPrep   drn_r   vcm_fb  vdd_csa vdd_csa sky130_fd_pr__pfet_01v8_lvt  w=100    l=0.5   nf=10   ad=29       as=29       pd=200.58    ps=200.58    $ 46 uA, 1/40 of input
 XPicr   fold_r  vb_ic   drn_r   vdd_csa sky130_fd_pr__pfet_01v8_lvt  w=12.5   l=0.35  nf=2    ad=3.625    as=3.625    pd=25.58     ps=25.58     $ 1/40 of input cascode
-XNsrep  fold_r  sink_b  srep_s  vss     sky130_fd_pr__nfet_01v8      w=9      l=0.5           ad=2.61     as=2.61     pd=18.58     ps=18.58     $ 1/40 of sink
-XRsrep  srep_s  vss     vss             sky130_fd_pr__res_high_po    w=1      l=27.8                                                  $ 9.33 k, 40x the sink resistor plus the replica trim
-XNcrep  vcm_sh  cas_b   fold_r  vss     sky130_fd_pr__nfet_01v8      w=1      l=0.5           ad=0.29     as=0.29     pd=2.58      ps=2.58      $ 1/40 of cascode
-XPlrep  vcm_sh  load_b  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=12     l=8             ad=3.48     as=3.48     pd=24.58     ps=24.58     $ 1/40 of load
+* vcm_sh sources about 1 uA into the shaper's baseline copy, more than a
+* 1/40 load carries, so the load and the sink both carry 3 uA more than
+* their share. The input still runs at 1/40 and sets the same Vsg.
+XNsrep  fold_r  sink_b  srep_s  vss     sky130_fd_pr__nfet_01v8      w=9.58   l=0.5           ad=2.778    as=2.778    pd=19.74     ps=19.74     $ 1/40 of sink plus 3 uA
+XRsrep  srep_s  vss     vss             sky130_fd_pr__res_high_po    w=1      l=26.1                                                  $ 8.76 k, scaled with the sink width
+XNcrep  vcm_sh  cas_b   fold_r  vss     sky130_fd_pr__nfet_01v8      w=1      l=0.5           ad=0.29     as=0.29     pd=2.58      ps=2.58      $ 1/40 of cascode, weak inversion
+XPlrep  vcm_sh  load_b  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=60     l=8     nf=5    ad=17.4     as=17.4     pd=120.58    ps=120.58    $ 5/40 of load, 3.75 uA
 XCvcm   vcm_sh  vss                     sky130_fd_pr__cap_mim_m3_1   w=44     l=44                                                    $ 4 pF, dominant pole of the replica loop
 
 .ends csa

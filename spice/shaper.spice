@@ -11,7 +11,7 @@ XPnb    nb      ib_sh   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=4.2   l=1 
 XNnb    nb      nb      vss     vss     sky130_fd_pr__nfet_01v8     w=2     l=0.5   ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 10 uA diode
 
 * ---------------------------------------------------------------- input network
-XRd     in      sum     vss             sky130_fd_pr__res_high_po   w=1     l=192                                                     $ 63 k, Rd*Cpz sets the CR time constant
+XRd     in      sum     vss             sky130_fd_pr__res_high_po   w=1     l=211.2                                                   $ 69 k, Rd*Cpz sets the CR time constant
 Cw_sum  sum     vss     3f   $ estimated wire load
 
 * ---------------------------------------------------------------- amplifier, first stage
@@ -30,19 +30,19 @@ Cw_out  out     vss     5f   $ estimated wire load
 
 * ---------------------------------------------------------------- feedback
 XCsh    sum     fb                      sky130_fd_pr__cap_mim_m3_1  w=2.83  l=2.83                                                    $ 16 fF, Rsh*Csh with the poly spread gives the RC time
-XRsh1   sum     rs1     vss             sky130_fd_pr__res_high_po   w=0.5   l=267.6                                                   $ 175 k units, gain Rsh/Rd near 11
-XRsh2   rs1     rs2     vss             sky130_fd_pr__res_high_po   w=0.5   l=267.6
-XRsh3   rs2     rs3     vss             sky130_fd_pr__res_high_po   w=0.5   l=267.6
-XRsh4   rs3     fb      vss             sky130_fd_pr__res_high_po   w=0.5   l=267.6
+XRsh1   sum     rs1     vss             sky130_fd_pr__res_high_po   w=0.5   l=294.4                                                   $ 193 k units, gain Rsh/Rd near 11
+XRsh2   rs1     rs2     vss             sky130_fd_pr__res_high_po   w=0.5   l=294.4
+XRsh3   rs2     rs3     vss             sky130_fd_pr__res_high_po   w=0.5   l=294.4
+XRsh4   rs3     fb      vss             sky130_fd_pr__res_high_po   w=0.5   l=294.4
 
 * ---------------------------------------------------------------- baseline current
 * Rcopy, a copy of Rsh, runs from vcm_sh to zb, which a servo holds at
 * vref_sh. Its current is mirrored into sum, so the baseline sits at
 * vcm_sh - I*Rsh = vref_sh.
-XRc1    vcm_sh  rc1     vss             sky130_fd_pr__res_high_po   w=0.5   l=267.6
-XRc2    rc1     rc2     vss             sky130_fd_pr__res_high_po   w=0.5   l=267.6
-XRc3    rc2     rc3     vss             sky130_fd_pr__res_high_po   w=0.5   l=267.6
-XRc4    rc3     zb      vss             sky130_fd_pr__res_high_po   w=0.5   l=267.6
+XRc1    vcm_sh  rc1     vss             sky130_fd_pr__res_high_po   w=0.5   l=294.4
+XRc2    rc1     rc2     vss             sky130_fd_pr__res_high_po   w=0.5   l=294.4
+XRc3    rc2     rc3     vss             sky130_fd_pr__res_high_po   w=0.5   l=294.4
+XRc4    rc3     zb      vss             sky130_fd_pr__res_high_po   w=0.5   l=294.4
 * The nfet mirror drops about 0.2 V on poly under its source, because the
 * mirrored current lands on the virtual ground, where its noise is added to
 * the signal unfiltered. The pfet copy drops only 70 mV, since sum sits at
@@ -61,7 +61,7 @@ XRpac   vdd     pac_s   vss             sky130_fd_pr__res_high_po   w=0.35  l=12
 * similar Vsd. The copy error would otherwise shift the baseline by mV.
 * Near 310 k the copy reaches its triode edge at ff_hot.
 XRx     zdd     zd      vss             sky130_fd_pr__res_high_po   w=0.35  l=360                                                     $ 336 k
-XCbg    servo   vss                     sky130_fd_pr__cap_mim_m3_1  w=23    l=23                                                      $ 1 pF, dominant pole
+XCbg    servo   vss                     sky130_fd_pr__cap_mim_m3_1  w=27    l=27                                                      $ 1.5 pF, dominant pole
 Cw_zb   zb      vss     3f   $ estimated wire load
 
 * zb servo, holds zb at vref_sh. Its output servo reaches XNb through
