@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any circuit existed, and a
-second reading of the plan added four cases later. Each finding below gives
-its failing case, severity, the fix taken and the test or run that covers
-it. A finding whose part is not built yet names that part, and the part is
-listed in ``signoff/pending``.
+The plan of the channel was reviewed before any circuit existed, a second
+reading of the plan added four cases, and a review of the first cut added
+R12 to R18. Each finding below gives its failing case, severity, the fix
+taken and the test or run that covers it. A finding whose part is not built
+yet names that part, and the part is listed in ``signoff/pending``.
 
 1. First review
 ---------------
@@ -160,3 +160,84 @@ The second reading found four cases. The table gives the status of each.
        20 uV
      - The supply-step record, stepping each supply both ways, is listed
        in pending
+
+3. Review of the first cut
+--------------------------
+
+The first cut was reviewed after it landed, by simulations of the landed
+cells at one corner each. The table lists the findings and what now covers
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 25 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R12
+     - At ff, 1.62 V, 85 C with low passives the CSA load pair had
+       0.277 V, the loop crossing fell to 7 MHz, the charge gain to
+       50.8 mV/MIP and ENC rose to 2194 e, and the shaper's baseline copy
+       sat in triode
+     - serious
+     - The load is one long pfet (480/8 um at 30 uA) and the fold booster
+       is gone, the baseline copy drops 70 mV instead of 0.2 V, and the
+       replica's load and sink carry 3 uA more than their share so that
+       vcm_sh still sources the baseline copy when the headroom is least
+     - The locked corner ff_hot in every row; ``stability`` prints
+       csa_ugf_hz, csa_gain_mv_per_mip and csa_vcm_mv at every corner
+   * - R13
+     - With slow transistors and low passives (ss, 1.62 V, 85 C) ENC was
+       2134 e, and at -20 C walk was 1.45 ns
+     - serious
+     - Shaping time constants 30 % longer than the first cut, and the
+       folded-branch sink's gate AC-coupled to the input so that its
+       current adds to the input gain
+     - ``make crossings`` (doc/records/crossings.rst) at ten crossings, and
+       the crossings of ``signoff/crossings.toml`` in CI
+   * - R14
+     - The CSA's booster loop had 24 degrees, and worst_pm_deg left out
+       the replica and baseline servo loops
+     - serious
+     - Booster removed. Every loop breaks at a pin pair that the channel
+       ties (fb, vcm_fb, servo_fb, vb_rf_fb) and the stability bench opens
+       each one, the strip's ground return too
+     - ``stability`` at every corner: worst_pm_deg over the CSA, replica,
+       shaper, servo, differentiator and Rf gate loops, and
+       csa_overshoot_pct from a 1 MIP step
+   * - R15
+     - The threshold was referred to the input without the fit's
+       intercept, so a 0.413 MIP threshold read 0.395 MIP
+     - serious
+     - The trip is read on the fitted line, intercept included
+     - Measurement tests with a -1 mV and a +1 mV intercept and the trip
+       midway between rungs
+   * - R16
+     - The zero-cross comparator rested in its linear range and toggled
+       on noise, and with the strip on the channel's own ground the front
+       end oscillated at rest
+     - serious
+     - The zero-cross comparator's switching stage runs only while the
+       amplitude comparator is high or calibration runs; switching stages
+       sit on dvdd and dvss; comparator vdd current no longer follows its
+       state; every bench returns the strip to the channel's vss
+     - ``channel`` rows rest_differentiator and rest_zero_cross_edges at
+       every corner, and the seeded-noise record (``make records``)
+   * - R17
+     - With no detector the CSA loop had -52 degrees and the channel
+       oscillated
+     - serious
+     - Without the booster, a small sink and a narrow input cascode keep
+       the fold pole above the no-detector crossing
+     - Row csa_no_detector_margin (at least 45 degrees, every corner)
+   * - R18
+     - CI took 34 minutes and 241 CPU-minutes, most of it in 30 offset
+       samples of fine DC sweeps
+     - minor
+     - Offsets found by bisection of op runs (about 1.4 s a sample); the
+       whole-channel benches measure the test capacitor inside their one
+       run and stop the clock after calibration
+     - CI wall time and CPU time in the README, measured on a clean clone

@@ -52,6 +52,67 @@ and the fix. Figures come from the block testbenches under
     poly under the sink and a cascode above the input pair, which bring ENC
     to 1643 e at tt.
 
+1.8 Fold booster ringing
+    The regulated cascode's booster loop had 24 degrees of margin at tt,
+    and a 1 MIP step crept from 15.8 mV at 8 ns to 17.9 mV at 40 ns. With
+    no detector the main loop then crossed above the fold pole. Fix: the
+    booster is removed, and a short weak-inversion cascode with an RC
+    filtered gate and a smaller sink keep the fold pole above the
+    no-detector crossing.
+
+1.9 Cascoded load in triode at ff_hot
+    At ff, 1.62 V, 85 C only 0.277 V remains above the output DC, both
+    load devices went into triode, the cascode's channel capacitance landed
+    on the output (147 fF against 16 fF at tt) and the loop crossed at 6 to
+    10 MHz. Fix: one long load pfet (480/8 um) at 30 uA.
+
+1.10 Signal current lost at the input cascode
+    The input pair's output conductance took about 15 % of the signal
+    current. Fix: the input pair's Vsd is raised to about 0.5 V.
+
+1.11 Baseline copy in triode
+    At ff_hot the shaper's baseline copy sat in triode under its 0.2 V of
+    poly and the baseline rose 93 mV. Fix: 70 mV of poly and 8/4 um
+    devices.
+
+1.12 Front-end loops swamped by the comparators
+    With the strip returned behind the 0.5 ohm vss feed, both comparators
+    resting at their trip points closed a loop through their vss current,
+    the feed and the strip, and the CSA loop read 4.2 MHz and 164 degrees.
+    Fix: the front-end benches hold both comparators away from their trip
+    points; the channel arms the zero-cross comparator only during a pulse.
+
+1.13 Shaper loop phase past 360 degrees
+    With the shaper loop opened at its fb pin, its open-loop gain lifted the
+    strip's ground-return loop above one, and the phase read 428 to 464
+    degrees at ff_hot. Fix: the bench shorts the vss feed while it opens the
+    shaper loop, and measures the ground-return loop on its own.
+
+1.14 Sink noise
+    The folded-branch sink made 20 to 25 % of the noise. Fix: its gate is
+    AC-coupled to the input (5 pF, biased through 1.86 MOhm), so its
+    current adds to the input gain, which cut ENC by 10 %.
+
+1.15 Replica starved at high supply and hot fast pfets
+    At ff, 1.98 V, 85 C (and fs, 1.62 V, 85 C) the replica's output had to
+    source about 1 uA into the shaper's baseline copy, more than its 1/40
+    load carried. Its cascode cut off, vcm_sh sat 111 mV below the CSA
+    output and the shaper baseline 50 mV low. Fix: the replica's load and
+    sink each carry 3 uA more than their share, which keeps the input at
+    1/40 and its Vsg unchanged. The CSA output now sits within 3 mV of
+    vcm_sh at every corner and crossing run.
+
+1.16 ENC over its limit at fs, 1.62 V, 85 C
+    With low passives the shaping is fastest, and ENC read 1840 e (1829 e
+    after 1.15). Poly noise of the sink resistor and of Rd each made about
+    17 % of it. Fix: the shaping time constants are 10 % longer, which
+    gives 1789 e there and 1694 e at ff_hot. The margin at this crossing is
+    small.
+
+1.17 Servo margin after longer shaping
+    The longer Rcopy lowered the baseline servo's margin to 58.7 degrees
+    at ff, 1.98 V, -20 C with high passives. Fix: servo capacitor 1.5 pF.
+
 2. Timing path
 --------------
 
@@ -61,9 +122,11 @@ and the fix. Figures come from the block testbenches under
 
 2.2 Crossing moved 1.8 ns at 4 MIP
     The differentiator output reached the rail on the first lobe and its
-    loop opened. Fix: a clamp nfet from the summing node, a 130 uA output
-    sink and a gain of 8 instead of 9. The shift is 0.03 ns up to 3 MIP at
-    tt.
+    loop opened. First fix: a clamp nfet from the summing node, a 130 uA
+    output sink and a gain of 8 instead of 9, which gave 0.03 ns up to
+    3 MIP with a soft stand-in drive. With a drive shaped like the real
+    shaper output the drawn cell still moved the 4 MIP crossing by -3.27 ns
+    at tt and -5.48 ns at ss_cold (see 2.7).
 
 2.3 Comparator delay against slope
     The high-gain third stage had to swing from its mirror level to the
@@ -94,8 +157,48 @@ and the fix. Figures come from the block testbenches under
     run with the comparator held 0.5 mV from its trip gave 5.5 mV and 45 mV
     peak to peak with the strip on the chip side of the feed and nothing with
     it on the board side. The benches now return the strip to the board
-    ground. The design fix, a ground path for switching current apart from
-    the strip return, is open.
+    ground. Fix: the zero-cross comparator's switching stage runs only
+    while the amplitude comparator is high or calibration runs, switching
+    stages sit on their own dvdd and dvss pins, and the comparator's vdd
+    current no longer follows its state. Every bench returns the strip to
+    the channel's own vss again, and the channel rests at a few uV peak to
+    peak at the differentiator.
+
+2.7 Differentiator clamping
+    With gain 8, the first lobe of 3 and 4 MIP drove the differentiator's
+    output to its rail, and the clamp device took charge past the feedback
+    capacitor even below that. Fix: gain 5 (ten input units against two in
+    feedback, Rf halved to about 104 kOhm), clamp removed, 75 fF Miller
+    capacitor and a shorter output device for the margin that the larger
+    feedback fraction cost. The 4 MIP shift is within 0.07 ns at every
+    corner, extracted. Gain 4 was tried first and gave only 4.05 mV/ns at
+    the crossing at ss_hot in the channel, because the block bench's fixed
+    pulse overstates the slope at the slow corners.
+
+2.8 Follower sink in triode
+    At ss_hot the follower's W/L 4 sink sat in triode at 0.23 V, its gate
+    capacitance tied the output to the slow bias node, and the follower lag
+    depended on slope (0.92 ns at 6.8 mV/ns against 0.62 ns at 38 mV/ns).
+    Fix: sink 32/1 and diode 16/1 um.
+
+2.9 Lost hit with a 0.4 MIP threshold
+    At ff_cold with the threshold near 0.4 MIP, the amplitude comparator
+    fell 0.6 ns before the zero-cross comparator rose, so the flip-flop's
+    data was already low. Fix: the data is the amplitude output delayed on
+    both edges, and the hit, clear and arming use the amplitude output or
+    its delayed copy.
+
+2.10 Hit just after calibration
+    The search leaves both comparators near mid-level, and a zero-cross
+    edge right after cal_done set a hit. Fix: the clear is held for about
+    25 ns after cal_done rises.
+
+2.11 Differentiator supply current on the strip's ground
+    At ss, 1.62 V, -20 C with low passives the gain-8 differentiator's
+    supply current fell by 101 uA on the 3 MIP first lobe, and through the
+    0.5 ohm vss feed and the strip that moved the 3 MIP crossing 1.4 ns
+    early (walk 2.12 ns). With the gain-5 differentiator of 2.7 the lobe no
+    longer clamps, and walk there is 0.83 ns.
 
 3. Threshold DACs and calibration
 ---------------------------------
@@ -157,6 +260,28 @@ and the fix. Figures come from the block testbenches under
     left the DAC codes of the threshold bench empty. Fix: the ``gt``
     operator.
 
+4.6 Hit edges stepped over
+    A 5 ns largest step in the channel bench let the solver cross the
+    comparator and hit edges in one 0.5 ns step, and the hit of a 0.75 MIP
+    charge at ss_cold landed 1.2 ns early (walk read 1.39 ns against
+    0.62 ns). Fix: 2 ns, which agrees with a run at a tighter reltol within
+    0.01 ns.
+
+4.7 Timestep too small at the first clock edge
+    With the probe inside the main run, two of eight threshold mismatch
+    samples stopped at 10.3 ns, where the first clock edge reaches the DAC
+    inputs, with a 0.5 ns first step. Fix: a 0.05 ns first step.
+
+4.8 Close pair taken as a miss
+    At ss_hot a hit comes 46 ns after its charge, so the first hit of the
+    45 ns pair landed after the second charge and was counted as that
+    charge's early hit. Fix: a charge owns the hits until 10 ns after the
+    next charge, since no hit can follow a charge sooner.
+
+4.9 Zero-cross walk bench without logic
+    With no XSPICE device ngspice keeps trtol at 7, and the hit edges of
+    the zclsb bench came out up to 0.15 ns off. Fix: trtol 1 in that deck.
+
 5. Layout
 ---------
 
@@ -201,3 +326,15 @@ and the fix. Figures come from the block testbenches under
     drawn fingers: the tail and the output sink ran above their 40 uA and
     130 uA. Fix: every finger is listed as drawn. This alone moved the
     3 MIP crossing at ss_cold by 0.37 ns.
+
+5.9 Slow first comparator floorplan
+    The first drawn comparator took 3.25 ns at 10 mV overdrive against
+    2.41 ns on the schematic, from long pair tracks and a stage 3 spread
+    across the cell. Fix: stage 3 and its dvdd well stacked at one end,
+    resistor heads under the pairs, which gives 3.05 ns.
+
+5.10 Implant notch and shared ring sides
+    A 0.1 um notch between two resistor implant boxes (rpm.2, psdm.1), two
+    guard rings drawn over one shared side (licon, mcon) and same-net vias
+    0.305 um apart (via.2) failed DRC. Fix: overlapping implants, a skip
+    option for ring sides, and stripes joined on met1.
