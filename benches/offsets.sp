@@ -25,7 +25,7 @@ iref      vdd          ibias      10u
 rref      vdd          ibias      10meg
 
 xbias ibias ib_csa vb_rf ib_sh ib_diff ib_cmp_amp ib_cmp_zc
-+     ib_fol1 ib_fol2 ib_fol3 ib_fol4 vcm_sh vref_sh vref_zc
++     ib_fol1 ib_fol2 ib_fol3 ib_fol4 vb_rf vcm_sh vref_sh vref_zc
 +     amp_top amp_bot zc_top zc_bot vdd vss bias
 
 * loads the bias block would see in the channel

@@ -24,10 +24,10 @@ Vtest    tin_s     0  pwl(0 0 2u 0 2.001u 20m 3.5u 20m 3.501u 39.2m 5u 39.2m 5.0
 Rtest    tin_s     test_in  50
 
 * ---------------------------------------------------------------- device under test
-Xcsa     in test_in csa_out csa_out pz vcm_sh vb_rf ib_csa vdd_csa vdd vss csa
-Xshaper  pz shaper_out shaper_out vcm_sh vref_sh ib_sh vdd vss shaper
+Xcsa     in test_in csa_out csa_out pz vcm_sh vcm_sh vb_rf ib_csa vdd_csa vdd vss csa
+Xshaper  pz shaper_out shaper_out vcm_sh vref_sh ib_sh servo servo vdd vss shaper
 Xbias    ibias ib_csa vb_rf ib_sh ib_diff ib_cmp_amp ib_cmp_zc ib_fol1 ib_fol2 ib_fol3 ib_fol4
-+        vcm_sh vref_sh vref_zc amp_top amp_bot zc_top zc_bot vdd vss bias
++        vb_rf vcm_sh vref_sh vref_zc amp_top amp_bot zc_top zc_bot vdd vss bias
 
 * ---------------------------------------------------------------- loads
 * differentiator input and one follower gate on the shaper output
