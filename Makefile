@@ -60,6 +60,25 @@ sim: all
 plots:
 	PYTHONPATH=. python3 doc/plot_channel.py build/signoff/zerocross/spec/channel/tt/channel.txt
 
+# ------------------------------------------------------------------ records
+# Long runs outside CI. Each writes doc/records/NAME.rst from its own sign-off
+# run, misses included, and fails after writing it if that run failed.
+
+RECORDS := crossings mismatch threshold04 schematic
+.PHONY: $(RECORDS)
+
+title_crossings   := Crossings of the operating range
+title_mismatch    := Mismatch of the whole channel
+title_threshold04 := Threshold near 0.4 MIP
+title_schematic   := Every row on the schematic
+
+$(RECORDS): all
+	@mkdir -p doc/records
+	@status=0; signoff run records/$@.toml || status=$$?; \
+	python3 records/table.py build/signoff/$@_record/spec "$(title_$@)" \
+	    "make $@ at commit $$(git rev-parse --short HEAD)" > doc/records/$@.rst || exit 1; \
+	exit $$status
+
 # ------------------------------------------------------------------ tests
 
 pytest:

@@ -99,7 +99,7 @@ cdone     cal_done     dvss       20f
 xdut in test_in ibias clk rst_n thr5 thr4 thr3 thr2 thr1 thr0 hit_n cal_done vdd vdd_csa vss dvdd dvss
 +    channel
 
-.option klu
+.option klu method=gear
 
 .control
 set num_threads=1
