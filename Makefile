@@ -13,7 +13,7 @@ export TMPDIR := /tmp
 
 RTL     := rtl/calibration.sv rtl/calibration_cosim.sv
 
-.PHONY: all cosim lint layout channel sim plots test pytest signoff clean
+.PHONY: all cosim lint layout channel sim plots test pytest signoff records clean
 
 all: cosim lint layout
 
@@ -79,6 +79,22 @@ signoff: all
 	exit $$status
 
 test: all pytest signoff
+
+# ------------------------------------------------------------------ records
+# Long records outside CI: seeded noise hits, supply steps and the supply
+# ramp, about an hour of CPU. JOBS limits the cores that the run takes. The
+# table is written from whatever the run measured, and the target then fails
+# if the run did.
+
+records: all
+	@mkdir -p doc/records
+	@status=0; \
+	signoff run records/records.toml $(if $(JOBS),-j $(JOBS)) || status=1; \
+	python3 records/table.py build/signoff/records/spec "Channel records" \
+	    "make records at commit $$(git rev-parse --short HEAD)" \
+	    > $(BUILD)/records.rst && cp $(BUILD)/records.rst doc/records/records.rst \
+	    || status=1; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)
