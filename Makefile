@@ -13,7 +13,7 @@ export TMPDIR := /tmp
 
 RTL     := rtl/calibration.sv rtl/calibration_cosim.sv
 
-.PHONY: all cosim lint layout channel sim plots test pytest signoff records clean
+.PHONY: all cosim lint layout channel sim plots test pytest signoff clean
 
 all: cosim lint layout
 
@@ -63,18 +63,23 @@ plots:
 # ------------------------------------------------------------------ records
 # Long runs outside CI. Each writes doc/records/NAME.rst from its own sign-off
 # run, misses included, and fails after writing it if that run failed.
+# JOBS=N limits the cores a run takes. `make records` runs them all, about
+# five CPU-hours.
 
-RECORDS := crossings mismatch threshold04 schematic
-.PHONY: $(RECORDS)
+RECORDS := crossings mismatch threshold04 schematic noise_supply
+.PHONY: records $(RECORDS)
 
 title_crossings   := Crossings of the operating range
 title_mismatch    := Mismatch of the whole channel
 title_threshold04 := Threshold near 0.4 MIP
 title_schematic   := Every row on the schematic
+title_noise_supply := Seeded noise, supply steps and the supply ramp
+
+records: $(RECORDS)
 
 $(RECORDS): all
 	@mkdir -p doc/records
-	@status=0; signoff run records/$@.toml || status=$$?; \
+	@status=0; signoff run records/$@.toml $(if $(JOBS),-j $(JOBS)) || status=$$?; \
 	python3 records/table.py build/signoff/$@_record/spec "$(title_$@)" \
 	    "make $@ at commit $$(git rev-parse --short HEAD)" > doc/records/$@.rst || exit 1; \
 	exit $$status
@@ -98,22 +103,6 @@ signoff: all
 	exit $$status
 
 test: all pytest signoff
-
-# ------------------------------------------------------------------ records
-# Long records outside CI: seeded noise hits, supply steps and the supply
-# ramp, about an hour of CPU. JOBS limits the cores that the run takes. The
-# table is written from whatever the run measured, and the target then fails
-# if the run did.
-
-records: all
-	@mkdir -p doc/records
-	@status=0; \
-	signoff run records/records.toml $(if $(JOBS),-j $(JOBS)) || status=1; \
-	python3 records/table.py build/signoff/records/spec "Channel records" \
-	    "make records at commit $$(git rev-parse --short HEAD)" \
-	    > $(BUILD)/records.rst && cp $(BUILD)/records.rst doc/records/records.rst \
-	    || status=1; \
-	exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -14,9 +14,9 @@ agate-zerocross supply ramp record: CSA settling after power-up with the strip a
 * The readout runs with both DACs at mid-scale and cal_done low, as during
 * the sequencer's settle step. The CSA has settled once its output stays
 * within 1 mV of its DC operating point at full supply. The run is bounded
-* at 400 us.
+* at 800 us.
 .param ramp   = 10u
-.param t_stop = 400u
+.param t_stop = 800u
 .param window = 1m
 
 .csparam stop_time    = {t_stop}

@@ -13,7 +13,10 @@ agate-zerocross supply step record: each supply pin stepped both ways after cali
 * zclsb bench. A 1 MIP charge at t1 gives the shaper gain of the run. Each
 * case then steps one supply pin up at its start and back down 500 ns later,
 * with 1 ns edges. The cases follow each other every microsecond, in the
-* order vdd, dvdd, vss, dvss, vdd_csa by 20 uV and vdd_csa by 100 uV.
+* order vdd, dvdd, vss, dvss, vdd_csa by 20 uV, vdd_csa by 100 uV and vss
+* by 20 uV. The strip returns to vss while the input pfet's source is on
+* vdd_csa, so a vss step charges the strip as a vdd_csa step of the other
+* sign does, and vss is stepped by 20 uV as well.
 .param edge   = 1n
 .param t1     = 400n
 .param first  = 1.5u
@@ -21,7 +24,7 @@ agate-zerocross supply step record: each supply pin stepped both ways after cali
 .param hold   = 500n
 .param dv     = 100u
 .param dv_csa = 20u
-.param t_stop = {first + 6*case}
+.param t_stop = {first + 7*case}
 
 .param up1 = {first}          down1 = {first + hold}
 .param up2 = {first + case}   down2 = {first + case + hold}
@@ -29,6 +32,7 @@ agate-zerocross supply step record: each supply pin stepped both ways after cali
 .param up4 = {first + 3*case} down4 = {first + 3*case + hold}
 .param up5 = {first + 4*case} down5 = {first + 4*case + hold}
 .param up6 = {first + 5*case} down6 = {first + 5*case + hold}
+.param up7 = {first + 6*case} down7 = {first + 6*case + hold}
 
 .csparam first_case = {first}
 .csparam case_time  = {case}
@@ -45,7 +49,8 @@ rvdd      vdd_src      vdd          0.5
 vdvdd     dvdd_src     0            pwl(0 {vdd} {up2} {vdd} {up2+edge} {vdd+dv}
 +                                       {down2} {vdd+dv} {down2+edge} {vdd})
 rdvdd     dvdd_src     dvdd         0.5
-vvss      vss_src      0            pwl(0 0 {up3} 0 {up3+edge} {dv} {down3} {dv} {down3+edge} 0)
+vvss      vss_src      0            pwl(0 0 {up3} 0 {up3+edge} {dv} {down3} {dv} {down3+edge} 0
++                                       {up7} 0 {up7+edge} {dv_csa} {down7} {dv_csa} {down7+edge} 0)
 rvss      vss_src      vss          0.5
 vdvss     dvss_src     0            pwl(0 0 {up4} 0 {up4+edge} {dv} {down4} {dv} {down4+edge} 0)
 rdvss     dvss_src     dvss         0.5
@@ -223,7 +228,7 @@ let after = time[1,$&last]
 let hit_low = v(hit_n) lt v(vdd_src)[0]/2
 let hit_edges = (hit_low[1,$&last] - hit_low[0,$&before]) gt 0
 set index = 0
-foreach name vdd dvdd vss dvss vdd_csa20 vdd_csa100
+foreach name vdd dvdd vss dvss vdd_csa20 vdd_csa100 vss20
   foreach direction up down
     strcmp is_up $direction up
     let start = first_case + $index*case_time
