@@ -131,10 +131,13 @@ The second reading found four cases. The table gives the status of each.
      - Calibration starts before the 30 pF strip has charged through Rf,
        which can leave a wrong code with cal_done high and hit_n stuck low
      - serious
-     - The settle step is the parameter SETTLE_CYCLES, 4096 cycles
-       (82 us) in the product, longer than the CSA's power-up time
-     - The supply-ramp bench is listed in pending. The channel bench
-       counts hit_n held low while idle as hit errors
+     - The settle step is the parameter SETTLE_CYCLES, 16384 cycles
+       (327.68 us at 50 MHz) in the product. The first value, 4096 cycles
+       (81.92 us), was shorter than the CSA's power-up at every corner
+     - The supply-ramp record (noise_supply, supply_ramp, strip at 0 V
+       while every supply ramps in 10 us) read 86.7 us (ss_hot) to
+       166.2 us (ff_hot) at the five corners, within 327.68 us. The
+       channel bench counts hit_n held low while idle as hit errors
    * - 2
      - The held zero-cross state swallows a second pulse arriving 45 ns
        after the first

@@ -113,6 +113,17 @@ and the fix. Figures come from the block testbenches under
     The longer Rcopy lowered the baseline servo's margin to 58.7 degrees
     at ff, 1.98 V, -20 C with high passives. Fix: servo capacitor 1.5 pF.
 
+1.18 A vss step is input charge
+    The strip returns to the channel's vss, while the CSA's input pfet has
+    its source on vdd_csa, so a step between vdd_csa and vss is charge on
+    the strip. The supply-noise record (noise_supply, supply_step at tt)
+    read 0.686 MIP and one hit for a 100 uV vss step up and 0.680 MIP for
+    one down, against 0.0011 MIP for vdd, dvdd and dvss. A 20 uV vss step
+    gives 0.136 MIP and no hit either way, as does a 20 uV vdd_csa step.
+    Not fixed: vss and vdd_csa together are the input reference, and the
+    pin table asks for their difference to stay below 20 uV in the shaping
+    band. The 100 uV vss rows stay in signoff/pending.
+
 2. Timing path
 --------------
 
@@ -219,6 +230,15 @@ and the fix. Figures come from the block testbenches under
     A comment starting with the tool's name was read as a pragma
     (BADVLTPRAGMA). Fix: the comment was reworded.
 
+3.4 Settle step shorter than the CSA power-up
+    With the strip at 0 V when the supplies ramp, the strip's node charges
+    to about 1.34 V through Rf; the CSA output stays on the rail until about
+    55 us and then settles with a 22 us tail. The supply-ramp record
+    (noise_supply, supply_ramp) read 138 us at tt and 166 us at ff_hot,
+    against a settle step of 4096 cycles (81.92 us at 50 MHz). Fix:
+    SETTLE_CYCLES is 16384 (327.68 us), twice the slowest power-up; the
+    same record then read 86.7 to 166.2 us at the five corners, all met.
+
 4. Measurement
 --------------
 
@@ -281,6 +301,14 @@ and the fix. Figures come from the block testbenches under
 4.9 Zero-cross walk bench without logic
     With no XSPICE device ngspice keeps trtol at 7, and the hit edges of
     the zclsb bench came out up to 0.15 ns off. Fix: trtol 1 in that deck.
+
+4.10 Quiet rest figure taken for a wrong unit
+    The CI run before commit cccc720 failed on rest_differentiator: the
+    bench printed the rest peak-to-peak at the differentiator as
+    0.0082 mV, and signoff read a figure that far under its 1 mV limit as
+    one not printed in mV. The figure was in mV; a quiet rest is a few uV.
+    Fix: each configuration that runs the channel bench names
+    rest_diff_pp_mv in the bench's as_printed list (commit cccc720).
 
 5. Layout
 ---------

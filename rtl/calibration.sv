@@ -5,7 +5,7 @@
 
 module calibration #(
     parameter int SAMPLES       = 1023,
-    parameter int SETTLE_CYCLES = 4096,
+    parameter int SETTLE_CYCLES = 16384,  // 327.68 us at 50 MHz: twice the slowest CSA power-up (166 us, ff_hot, supply-ramp record)
     parameter int WAIT_CYCLES   = 8
 ) (
     input  logic       clk,

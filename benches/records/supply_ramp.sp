@@ -21,7 +21,7 @@ agate-zerocross supply ramp record: CSA settling after power-up with the strip a
 
 .csparam stop_time    = {t_stop}
 .csparam settle_band  = {window}
-.csparam settle_limit = {4096/50meg}
+.csparam settle_limit = {16384/50meg}
 
 *------------------------------------------------------------------------------
 * supplies and references

@@ -130,8 +130,8 @@ pfet_01v8_lvt pairs in their own n-wells, biased by a replica in the bias
 block.
 
 The sequencer has three parameters. SAMPLES (1023 in the product, 7 in the
-ngspice benches) sets the majority vote of each bit, SETTLE_CYCLES (4096,
-82 us, in the product, 32 in the benches) lets the input settle after reset,
+ngspice benches) sets the majority vote of each bit, SETTLE_CYCLES (16384,
+327.68 us at 50 MHz, in the product, 32 in the benches) lets the input settle after reset,
 and WAIT_CYCLES (8) lets each DAC string settle after a bit is set.
 
 The benches return the 30 pF strip to the board ground, at the far side of
