@@ -10,10 +10,10 @@ DACs set both thresholds after a start-up calibration run by a
 SystemVerilog sequencer. The channel drives one active-low hit line and a
 calibration-done flag. One MIP is 3.84 fC.
 
-This is the first cut of the whole channel. Every block exists as
-transistors, and the channel calibrates and fires at all four corners with
-its calibration logic acting. Nothing is drawn yet, so every figure below
-comes from the schematic.
+The channel calibrates and fires at five corners. The differentiator and
+the comparator are drawn (`layout/`), pass DRC and LVS, and are simulated
+extracted in the channel benches; the other blocks are simulated from their
+schematics.
 
 ## 1. Block diagram
 
@@ -36,36 +36,50 @@ is the top level. The sequencer is in `rtl/`.
 ## 2. Results
 
 The table below gives every row of the specification that has a bench, at
-the four corners of the sign-off run (tt 1.8 V 27 C, ss_hot 1.62 V 85 C,
-ss_cold 1.62 V -20 C, ff_cold 1.98 V -20 C). All figures come from the
-`signoff run` that CI made of commit 95d85ff, on the schematic; the bench
-named in the last column made each. The rows of the model, the logic bench
-and the logic flow have no bench yet and are listed in `signoff/pending`.
+the five corners of the sign-off run (tt 1.8 V 27 C, ss_hot 1.62 V 85 C,
+ss_cold 1.62 V -20 C, ff_cold 1.98 V -20 C, ff_hot 1.62 V 85 C with low
+res/cap). All figures come from the `signoff run signoff/zerocross.toml`
+that CI made on a clean clone of commit 780f912, with the differentiator and
+both comparators extracted and the other blocks on the schematic; the bench
+named in the last column made each. A column of the whole channel on the
+schematic comes from `make schematic`, which has not been run to the end at
+this commit and is listed in `signoff/pending`. The rows of the model, the
+logic bench and the logic flow have no bench yet and are listed there too.
 
-| Row                          | Limit         | tt     | ss_hot | ss_cold | ff_cold | Bench     |
-|------------------------------|---------------|--------|--------|---------|---------|-----------|
-| Time walk, 0.5 to 3 MIP (ns) | <= 1.5        | 0.39   | 0.86   | 0.97    | 0.28    | channel   |
-| Hit errors                   | 0             | 0      | 0      | 0       | 0       | channel   |
-| Pulse width at 1 MIP (ns)    | <= 100        | 35.1   | 46.4   | 43.5    | 26.3    | channel   |
-| Power (mW)                   | <= 5.5 (tt)   | 5.36   |        |         |         | channel   |
-| ENC at 30 pF (e)             | <= 1800       | 1643   | 1719   | 1264    | 1630    | noise     |
-| Jitter at 0.5 MIP (ns)       | <= 8          | 2.80   | 3.70   | 2.53    | 2.15    | noise     |
-| Linearity, 2 to 15.4 fC (%)  | <= 3 (tt)     | 0.17   |        |         |         | linearity |
-| Threshold (MIP)              | 0.2 to 0.4    | 0.287  | 0.308  | 0.312   | 0.284   | threshold |
-| Threshold, 8 mismatch samples (MIP) | 0.2 to 0.4 | 0.286 to 0.310 |  |    |         | threshold |
-| Amplitude DAC span (mV)      | >= 25         | 59.9   | 55.6   | 56.3    | 64.0    | threshold |
-| Zero-cross DAC span (mV)     | >= 25         | 63.4   | 56.9   | 57.3    | 68.4    | threshold |
-| Amplitude offset, 3 sigma (mV) | +-25        | 11.6   |        |         |         | offsets   |
-| Zero-cross offset, 3 sigma (mV) | +-25       | 11.0   |        |         |         | offsets   |
-| CSA phase margin (deg)       | >= 60         | 74.6   | 74.1   | 65.4    | 76.9    | stability |
-| Worst loop phase margin (deg) | >= 60        | 73.2   | 74.1   | 65.4    | 70.8    | stability |
+| Row                          | Limit         | tt     | ss_hot | ss_cold | ff_cold | ff_hot | Bench     |
+|------------------------------|---------------|--------|--------|---------|---------|--------|-----------|
+| Time walk, 0.5 to 3 MIP (ns) | <= 1.5        | 0.351  | 0.527  | 0.600   | 0.344   | 0.435  | channel   |
+| Hit errors                   | 0             | 0      | 0      | 0       | 0       | 0      | channel   |
+| Pulse width at 1 MIP (ns)    | <= 100        | 45.5   | 59.0   | 54.8    | 33.7    | 40.5   | channel   |
+| Power (mW)                   | <= 5.5 (tt)   | 5.10   |        |         |         |        | channel   |
+| Differentiator at rest, pk-pk (mV) | <= 1    | 0.0041 | 0.0082 | 0.0054  | 0.0016  | 0.0025 | channel   |
+| Zero-cross edges at rest     | 0             | 0      | 0      | 0       | 0       | 0      | channel   |
+| ENC at 30 pF (e)             | <= 1800       | 1335   | 1423   | 1074    | 1288    | 1694   | noise     |
+| Jitter at 0.5 MIP (ns)       | <= 8          | 2.46   | 3.52   | 2.47    | 1.75    | 2.63   | noise     |
+| Linearity, 2 to 15.4 fC (%)  | <= 3 (tt)     | 1.86   |        |         |         |        | linearity |
+| Threshold (MIP)              | 0.2 to 0.4    | 0.286  | 0.311  | 0.311   | 0.285   | 0.262  | threshold |
+| Threshold, 8 mismatch samples (MIP) | 0.2 to 0.4 | 0.285 to 0.286 |  |  |     |        | threshold |
+| Amplitude DAC span (mV)      | >= 25         | 56.0   | 53.8   | 56.3    | 59.6    | 50.8   | threshold |
+| Zero-cross DAC span (mV)     | >= 25         | 60.5   | 53.4   | 54.5    | 67.3    | 51.2   | threshold |
+| Amplitude offset, 3 sigma (mV) | +-25        | -12.6 to 11.8 |  |       |         |        | offsets   |
+| Zero-cross offset, 3 sigma (mV) | +-25       | -10.6 to 11.8 |  |       |         |        | offsets   |
+| CSA phase margin (deg)       | >= 60         | 89.2   | 89.0   | 87.1    | 91.4    | 100.6  | stability |
+| Worst loop phase margin (deg) | >= 60        | 70.0   | 70.4   | 70.8    | 68.9    | 67.5   | stability |
+| CSA margin, no detector (deg) | >= 45        | 63.9   | 66.1   | 62.9    | 66.9    | 75.2   | stability |
 
-The stretch rows are missed: walk reaches 0.97 ns against 0.6 ns, and ENC
-1719 e against 1300 e. The offsets are 30 fixed-seed mismatch samples at
-tt. Walk is read on the schematic, while the specification binds it with
-the differentiator and comparators drawn and extracted, so it stays open
-until they are. The ngspice benches calibrate with 7 samples a bit, against
-1023 in the product, because ngspice transients are noiseless.
+The stretch goal for walk (0.6 ns) is met with 0.1 ps to spare at ss_cold;
+the ENC stretch goal (1300 e) is missed at tt, ss_hot and ff_hot. The
+offsets are 30 fixed-seed mismatch samples at tt. The ngspice benches
+calibrate with 7 samples a bit, against 1023 in the product, because
+ngspice transients are noiseless.
+
+The CSA's power-up with the strip at 0 V took 86.7 us (ss_hot) to 166.2 us
+(ff_hot) against the sequencer's settle step of 327.68 us
+(`signoff sim records/noise_supply.toml supply_ramp` at each corner, on the
+circuit of commit 780f912). Seeded noise at tt gave no zero-cross edge and
+no hit at rest and one hit for each of 60 pulses of 0.5 MIP
+(`signoff sim records/noise_supply.toml noise_hits --corner tt`, same
+circuit); its ss_hot run has not been made.
 
 The figure below shows the CSA, shaper and differentiator outputs and
 hit_n for 0.5 and 3 MIP in the channel bench at tt of the same run, drawn
@@ -73,11 +87,10 @@ by `doc/plot_channel.py` (`make plots`).
 
 ![Channel waveforms at tt](doc/channel_tt.png)
 
-A whole-channel run (channel or threshold bench, about 1300 MOSFETs and
-7.4 to 8.45 us of circuit time) took 290 to 460 s on one core in that
-sign-off run, eight such runs side by side, so the tt and ff_cold channel
-runs are over the 6 CPU minutes aimed at. The whole CI run took 19.5 minutes
-on 8 cores.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, commit
+780f912) took 15.6 minutes on 8 cores and 83 CPU-minutes; the sign-off run
+of signoff/zerocross.toml within it took 626 s for its rows. Per-bench CPU
+times were not collected in that run.
 
 ## 3. Use
 
@@ -103,10 +116,12 @@ The channel has the following pins. The benches feed every supply through
 
 | Pin             | Dir    | Description                                                         |
 |-----------------|--------|---------------------------------------------------------------------|
-| vdd             | supply | 1.8 V (1.62 V to 1.98 V), every block but the CSA input branch      |
+| vdd             | supply | 1.8 V (1.62 V to 1.98 V), every block but the CSA input branch and the switching stages |
 | vdd_csa         | supply | same voltage, CSA input branch only, no switching current           |
-| vss             | supply | ground                                                              |
-| in              | in     | strip input, 30 pF detector to ground                               |
+| vss             | supply | ground, and the return of the strip                                 |
+| dvdd            | supply | same voltage, the comparators' switching stages and the hit gate    |
+| dvss            | supply | ground of the switching stages                                      |
+| in              | in     | strip input, 30 pF detector returned to vss                         |
 | test_in         | in     | test charge through the on-chip 100 fF MIM capacitor                |
 | ibias           | in     | reference current, 10 uA into the pin                               |
 | clk             | in     | 50 MHz calibration clock                                            |
@@ -115,10 +130,15 @@ The channel has the following pins. The benches feed every supply through
 | hit_n           | out    | hit, active low, drives 20 fF                                       |
 | cal_done        | out    | calibration finished, hits enabled                                  |
 
-The input pfet's source is on vdd_csa while the strip returns to ground, so
-a step on vdd_csa acts as input charge: 100 uV through the 30 pF strip is
-3 fC, about 0.78 MIP. Disturbances of vdd_csa within the shaping band must
-stay below 20 uV.
+The input pfet's source is on vdd_csa while the strip returns to vss, so a
+step between vdd_csa and vss acts as input charge: 100 uV through the 30 pF
+strip is 3 fC, about 0.78 MIP. The supply-step record at tt read 0.686 MIP
+and one hit for a 100 uV vss step, and 0.136 MIP and no hit for 20 uV
+(`signoff sim records/noise_supply.toml supply_step --corner tt` at commit
+6bfd8a9). Disturbances between vdd_csa and vss within the shaping band must
+stay below 20 uV; the 100 uV vss rows are listed in `signoff/pending`.
+Steps of 100 uV on vdd, dvdd and dvss moved the shaper by at most
+0.0011 MIP in the same run.
 
 ## 5. Design notes
 
@@ -134,10 +154,11 @@ ngspice benches) sets the majority vote of each bit, SETTLE_CYCLES (16384,
 327.68 us at 50 MHz, in the product, 32 in the benches) lets the input settle after reset,
 and WAIT_CYCLES (8) lets each DAC string settle after a bit is set.
 
-The benches return the 30 pF strip to the board ground, at the far side of
-the 0.5 ohm vss feed. Returned through the channel's own vss, the strip
-turns the zero-cross comparator's edges at rest into input charge and the
-front end oscillates. This is listed in `signoff/pending`.
+Every bench returns the 30 pF strip to the channel's own vss, behind its
+0.5 ohm feed. The comparators' switching stages and the hit gate sit on
+dvdd and dvss, the zero-cross path switches only while armed or
+calibrating, and the comparators draw the same current from vdd in either
+state, so the front end stays quiet at rest (row rest_differentiator).
 
 ## 6. Files
 
@@ -151,4 +172,7 @@ The following table lists the main folders.
 | `measure/`      | hit-time and threshold measurement of the channel benches       |
 | `tests/`        | tests of the measurement code, with their inputs in `tests/cases/` |
 | `signoff/`      | sign-off configuration, locked limits and the pending list      |
-| `doc/`          | design review findings and design failures                      |
+| `layout/`       | drawing scripts of the differentiator and the comparator (KLayout) |
+| `records/`      | sign-off configurations of the long records, and their table writer |
+| `doc/`          | design review findings, design failures, plots and their generators |
+| `doc/records/`  | results tables of the long records (`make records`), each naming its run |
