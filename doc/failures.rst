@@ -211,6 +211,16 @@ and the fix. Figures come from the block testbenches under
     early (walk 2.12 ns). With the gain-5 differentiator of 2.7 the lobe no
     longer clamps, and walk there is 0.83 ns.
 
+2.12 Second hit from noise at the end of a 0.5 MIP pulse
+    In the seeded-noise record at ss_hot (make noise_supply at commit
+    aa37e53), one of 60 pulses of 0.5 MIP gave two hit edges. The
+    second lobe at the differentiator had ended 24 ns after the crossing
+    while the amplitude window was still open, noise held zc low for 8.2 ns,
+    which cleared the held state through zclong (about 3 ns), and zc rose
+    again 1.5 ns before amp fell. Fix: zclong waits about 10 ns (240 kOhm,
+    60 fF). The first lobe of a charge that piles up holds zc low for longer,
+    so the 45 ns pair of the channel train still gives two hits.
+
 3. Threshold DACs and calibration
 ---------------------------------
 

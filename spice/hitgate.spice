@@ -64,9 +64,13 @@ XMNCD2   caldb   cald     dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad
 * ----------------------------------------------------------------------------
 * Long zero-cross low
 * ----------------------------------------------------------------------------
-* zclong rises when zc has been low for about 3 ns and falls with zc.
-XRZL     zcb     rcz      vss          sky130_fd_pr__res_high_po  w=0.35 l=77               $ 72 kohm
-XCZL     rcz     dvss                  sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5               $ 60 fF, tau 4.3 ns
+* zclong rises when zc has been low for about 10 ns and falls with zc. It
+* clears the held state for a charge that piles up while amp is still high,
+* whose first lobe holds zc low for 20 ns or more. Noise at the end of a
+* 0.5 MIP pulse holds zc low for up to about 8 ns, and a shorter filter let
+* that clear the hit and set it again.
+XRZL     zcb     rcz      vss          sky130_fd_pr__res_high_po  w=0.35 l=257              $ 240 kohm
+XCZL     rcz     dvss                  sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5               $ 60 fF, tau 14 ns
 XMPRCZ1  rcz1    rcz      dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ squares the slow RC edge
 XMNRCZ1  rcz1    rcz      dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
 XMPZCLA  zclx    zc       dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58

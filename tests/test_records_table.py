@@ -21,6 +21,8 @@ def test_each_figure_lands_under_its_corner():
     walk = lines.index("   * - time_walk (ns)")
     assert lines[walk + 1:walk + 3] == ["     - 0.351", "     - "]
     assert "extracted and schematic netlists" in text
+    assert "The differentiator was simulated from its extracted layout" in text
+    assert "other cells (csa) from their schematics" in text
     assert "met with the layout extracted" in text
     assert "make x at commit abc" in lines[3]
 
@@ -37,3 +39,16 @@ def test_missing_folder_fails():
 
 def test_wrong_argument_count_fails():
     assert table.main(["only_one"]) == 2
+
+
+def test_netlist_sources_split_extracted_from_schematic():
+    extracted, schematic = table.netlist_sources(CASES / "netlists")
+    assert (extracted, schematic) == (["differentiator"], ["csa"])
+
+
+def test_missing_netlists_fail(tmp_path):
+    with pytest.raises(table.TableError, match="cannot read"):
+        table.netlist_sources(tmp_path / "netlists")
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(table.TableError, match="no cell netlists"):
+        table.netlist_sources(tmp_path / "empty")

@@ -1,0 +1,1 @@
+* test input: stands for a schematic netlist

@@ -1,0 +1,1 @@
+* test input: stands for an extracted netlist
