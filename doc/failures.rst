@@ -213,13 +213,20 @@ and the fix. Figures come from the block testbenches under
 
 2.12 Second hit from noise at the end of a 0.5 MIP pulse
     In the seeded-noise record at ss_hot (make noise_supply at commit
-    aa37e53), one of 60 pulses of 0.5 MIP gave two hit edges. The
-    second lobe at the differentiator had ended 24 ns after the crossing
-    while the amplitude window was still open, noise held zc low for 8.2 ns,
-    which cleared the held state through zclong (about 3 ns), and zc rose
-    again 1.5 ns before amp fell. Fix: zclong waits about 10 ns (240 kOhm,
-    60 fF). The first lobe of a charge that piles up holds zc low for longer,
-    so the 45 ns pair of the channel train still gives two hits.
+    aa37e53), one of 60 pulses of 0.5 MIP gave two hit edges. The second
+    lobe at the differentiator had ended 24 ns after the crossing while the
+    amplitude window was still open, noise held zc low for 8.2 ns, which
+    cleared the held state through zclong (about 3 ns), and zc rose again
+    1.5 ns before amp fell. A first fix lengthened the RC to 14 ns and
+    still failed on the same pulse, because the RC also discharged slowly
+    while zc was high, so after a short zc high it fired almost as soon as
+    zc fell. Fix: an nfet empties the RC while zc is high, and the RC
+    (240 kOhm, 50 fF) ends the hit 9.5 ns (ff_hot) to 16.4 ns (ss_hot)
+    after zc falls. In the channel train the first lobe of the second
+    charge of the 45 ns pair holds zc low for 20.6 ns (ff_hot) to 24.8 ns
+    (ss_hot), so the pair still gives two hits at every corner (channel
+    runs of the CI folders of commit 799424d with this hit gate, one per
+    corner).
 
 3. Threshold DACs and calibration
 ---------------------------------

@@ -64,13 +64,15 @@ XMNCD2   caldb   cald     dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad
 * ----------------------------------------------------------------------------
 * Long zero-cross low
 * ----------------------------------------------------------------------------
-* zclong rises when zc has been low for about 10 ns and falls with zc. It
+* zclong rises when zc has been low for about 11 ns and falls with zc. It
 * clears the held state for a charge that piles up while amp is still high,
 * whose first lobe holds zc low for 20 ns or more. Noise at the end of a
-* 0.5 MIP pulse holds zc low for up to about 8 ns, and a shorter filter let
-* that clear the hit and set it again.
+* 0.5 MIP pulse holds zc low for 8 ns and more, and a shorter filter let
+* that clear the hit and set it again. XMNRZ empties the RC as soon as zc
+* rises, so the filter always times one low stretch of zc from its start.
 XRZL     zcb     rcz      vss          sky130_fd_pr__res_high_po  w=0.35 l=257              $ 240 kohm
-XCZL     rcz     dvss                  sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5               $ 60 fF, tau 14 ns
+XCZL     rcz     dvss                  sky130_fd_pr__cap_mim_m3_1 w=5 l=5                   $ 50 fF, tau 12 ns
+XMNRZ    rcz     zc       dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ fast reset of the RC
 XMPRCZ1  rcz1    rcz      dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ squares the slow RC edge
 XMNRCZ1  rcz1    rcz      dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
 XMPZCLA  zclx    zc       dvdd   dvdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58
