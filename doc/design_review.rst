@@ -26,13 +26,15 @@ The table lists the findings of the first review (R1 to R11).
        about 0.5 mV/ns, so one LSB cost 0.8 to 1.2 ns of walk
      - blocking
      - The differentiator is a MIM capacitor into a feedback amplifier
-       (gain 8), and the zero-cross DAC is compared after it, at more than
+       (gain 5), and the zero-cross DAC is compared after it, at more than
        5 mV/ns
      - ``channel`` bench walk_ns at every corner, the ``noise`` bench
        slope at the crossing, and the ``zclsb`` bench (``make sim
        BENCH=zclsb``, outside CI because no row reads it), which searches
        the zero-cross code with op runs and prints the walk per LSB
-       (lsb_walk_ns, 0.27 ns at tt, listed in pending)
+       (lsb_walk_ns). It gives 0.057 to 0.099 ns at the five corners and
+       up to 0.116 ns at the crossings (Long records, section 1), and the
+       crossing miss is listed in pending
    * - R2
      - Pole-zero path carrying the CSA output DC into the shaper, which
        pulled the baseline out of the amplitude window
@@ -50,8 +52,10 @@ The table lists the findings of the first review (R1 to R11).
      - serious
      - The hit gate holds the zero-cross state, set by a zero-cross rising
        edge while the delayed amplitude output is high
-     - ``channel`` bench hit_errors in CI. The seeded-noise record is a
-       later make target, listed in pending
+     - ``channel`` bench hit_errors in CI, and the seeded-noise record
+       (``make noise_supply``), which gave exactly one hit edge for each of
+       60 pulses of 0.5 MIP at tt and ss_hot at commit 32c637e (Long
+       records, section 5)
    * - R4
      - A 7-sample majority leaves the zero-cross code about 9 mV off in
        silicon
@@ -75,8 +79,9 @@ The table lists the findings of the first review (R1 to R11).
      - The input branch has its own pin vdd_csa, comparators run
        differential stages with tail currents, and every bench feeds its
        supplies through 0.5 ohm
-     - ``channel`` bench hit_errors with 0.5 ohm feeds. The supply-step
-       record is listed in pending
+     - ``channel`` bench hit_errors with 0.5 ohm feeds, and the supply-step
+       record (``make noise_supply``). A 100 uV vss step still gives
+       0.68 MIP and is listed in pending (Long records, section 5)
    * - R7
      - Jitter and ENC over budget with a 5 ns CR and a 1 mA input
      - serious
@@ -95,8 +100,8 @@ The table lists the findings of the first review (R1 to R11).
      - minor
      - Crossing budgeted at 1.45 peaking times, and the amplitude output
        must outlast the crossing by 3 ns
-     - A channel run at tt and ss_hot with thr_offset for 0.4 MIP, listed
-       in pending
+     - ``make threshold04``, the channel train and threshold bench at tt
+       and ss_hot with thr_offset for 0.4 MIP (Long records, section 3)
    * - R10
      - One keep rule for both DACs ran the zero-cross search to an end,
        and the apply step saturated silently
@@ -143,26 +148,29 @@ The second reading found four cases. The table gives the status of each.
        after the first
      - serious
      - The hit gate also clears the held state when the zero-cross output
-       stays low for about 3 ns while the amplitude output is high
+       stays low for about 11 ns while the amplitude output is high. The
+       first value, about 3 ns, let noise at the end of a 0.5 MIP pulse
+       set a second hit
      - ``channel`` bench ends with a 1 MIP pair 45 ns apart, and each
        step must make exactly one hit. The pair gives two hits at all
-       four corners
+       five corners, and the seeded-noise record counts hit edges per
+       0.5 MIP pulse
    * - 3
      - Time walk is read on the schematic, while the specification binds
        it with the extracted core
      - serious
-     - None yet. The drawn differentiator and comparators must replace
-       their schematics in the channel bench
-     - Listed in pending until the extracted cells are simulated in the
-       channel bench
+     - The differentiator and the comparator are drawn, and the channel,
+       threshold and offsets benches simulate them extracted
+     - ``signoff/zerocross.toml`` in CI, whose time_walk row is read with
+       the extracted cells at every corner
    * - 4
      - A 100 uV fall on vdd_csa injects 3 fC through the 30 pF strip and
        looks like a 0.78 MIP hit
      - serious
      - The pin table limits vdd_csa disturbances in the shaping band to
        20 uV
-     - The supply-step record, stepping each supply both ways, is listed
-       in pending
+     - The supply-step record (``make noise_supply``) steps each supply
+       both ways. The 100 uV vss rows miss and are listed in pending
 
 3. Review of the first cut
 --------------------------
@@ -199,7 +207,7 @@ them.
      - Shaping time constants 30 % longer than the first cut, and the
        folded-branch sink's gate AC-coupled to the input so that its
        current adds to the input gain
-     - ``make crossings`` (doc/records/crossings.rst) at ten crossings, and
+     - ``make crossings`` at ten crossings (Long records, section 1), and
        the crossings of ``signoff/crossings.toml`` in CI
    * - R14
      - The CSA's booster loop had 24 degrees, and worst_pm_deg left out
@@ -228,7 +236,8 @@ them.
        sit on dvdd and dvss; comparator vdd current no longer follows its
        state; every bench returns the strip to the channel's vss
      - ``channel`` rows rest_differentiator and rest_zero_cross_edges at
-       every corner, and the seeded-noise record (``make records``)
+       every corner, and the seeded-noise record (``make noise_supply``,
+       Long records, section 5)
    * - R17
      - With no detector the CSA loop had -52 degrees and the channel
        oscillated

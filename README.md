@@ -39,27 +39,25 @@ The table below gives every row of the specification that has a bench, at
 the five corners of the sign-off run (tt 1.8 V 27 C, ss_hot 1.62 V 85 C,
 ss_cold 1.62 V -20 C, ff_cold 1.98 V -20 C, ff_hot 1.62 V 85 C with low
 res/cap). All figures come from the `signoff run signoff/zerocross.toml`
-that CI made on a clean clone of commit 780f912, with the differentiator and
+that CI made on a clean clone of commit 32c637e, with the differentiator and
 both comparators extracted and the other blocks on the schematic; the bench
-named in the last column made each. A column of the whole channel on the
-schematic comes from `make schematic`, which has not been run to the end at
-this commit and is listed in `signoff/pending`. The rows of the model, the
-logic bench and the logic flow have no bench yet and are listed there too.
+named in the last column made each. The rows of the model, the logic bench
+and the logic flow have no bench yet and are listed in `signoff/pending`.
 
 | Row                          | Limit         | tt     | ss_hot | ss_cold | ff_cold | ff_hot | Bench     |
 |------------------------------|---------------|--------|--------|---------|---------|--------|-----------|
-| Time walk, 0.5 to 3 MIP (ns) | <= 1.5        | 0.351  | 0.527  | 0.600   | 0.344   | 0.435  | channel   |
+| Time walk, 0.5 to 3 MIP (ns) | <= 1.5        | 0.364  | 0.538  | 0.595   | 0.341   | 0.439  | channel   |
 | Hit errors                   | 0             | 0      | 0      | 0       | 0       | 0      | channel   |
-| Pulse width at 1 MIP (ns)    | <= 100        | 45.5   | 59.0   | 54.8    | 33.7    | 40.5   | channel   |
+| Pulse width at 1 MIP (ns)    | <= 100        | 44.7   | 59.0   | 54.8    | 33.6    | 40.4   | channel   |
 | Power (mW)                   | <= 5.5 (tt)   | 5.10   |        |         |         |        | channel   |
-| Differentiator at rest, pk-pk (mV) | <= 1    | 0.0041 | 0.0082 | 0.0054  | 0.0016  | 0.0025 | channel   |
+| Differentiator at rest, pk-pk (mV) | <= 1    | 0.0040 | 0.0130 | 0.0089  | 0.0014  | 0.0021 | channel   |
 | Zero-cross edges at rest     | 0             | 0      | 0      | 0       | 0       | 0      | channel   |
 | ENC at 30 pF (e)             | <= 1800       | 1335   | 1423   | 1074    | 1288    | 1694   | noise     |
 | Jitter at 0.5 MIP (ns)       | <= 8          | 2.46   | 3.52   | 2.47    | 1.75    | 2.63   | noise     |
 | Linearity, 2 to 15.4 fC (%)  | <= 3 (tt)     | 1.86   |        |         |         |        | linearity |
 | Threshold (MIP)              | 0.2 to 0.4    | 0.286  | 0.311  | 0.311   | 0.285   | 0.262  | threshold |
 | Threshold, 8 mismatch samples (MIP) | 0.2 to 0.4 | 0.285 to 0.286 |  |  |     |        | threshold |
-| Amplitude DAC span (mV)      | >= 25         | 56.0   | 53.8   | 56.3    | 59.6    | 50.8   | threshold |
+| Amplitude DAC span (mV)      | >= 25         | 57.0   | 53.8   | 56.3    | 59.6    | 50.8   | threshold |
 | Zero-cross DAC span (mV)     | >= 25         | 60.5   | 53.4   | 54.5    | 67.3    | 51.2   | threshold |
 | Amplitude offset, 3 sigma (mV) | +-25        | -12.6 to 11.8 |  |       |         |        | offsets   |
 | Zero-cross offset, 3 sigma (mV) | +-25       | -10.6 to 11.8 |  |       |         |        | offsets   |
@@ -67,29 +65,52 @@ logic bench and the logic flow have no bench yet and are listed there too.
 | Worst loop phase margin (deg) | >= 60        | 70.0   | 70.4   | 70.8    | 68.9    | 67.5   | stability |
 | CSA margin, no detector (deg) | >= 45        | 63.9   | 66.1   | 62.9    | 66.9    | 75.2   | stability |
 
-The stretch goal for walk (0.6 ns) is met with 0.1 ps to spare at ss_cold;
-the ENC stretch goal (1300 e) is missed at tt, ss_hot and ff_hot. The
-offsets are 30 fixed-seed mismatch samples at tt. The ngspice benches
-calibrate with 7 samples a bit, against 1023 in the product, because
-ngspice transients are noiseless.
+The stretch goal for walk (0.6 ns) is met at every corner, with 5 ps to
+spare at ss_cold; the ENC stretch goal (1300 e) is missed at tt, ss_hot
+and ff_hot. The offsets are 30 fixed-seed mismatch samples at tt. The
+ngspice benches calibrate with 7 samples a bit, against 1023 in the
+product, because ngspice transients are noiseless.
 
-The CSA's power-up with the strip at 0 V took 86.7 us (ss_hot) to 166.2 us
-(ff_hot) against the sequencer's settle step of 327.68 us
-(`signoff sim records/noise_supply.toml supply_ramp` at each corner, on the
-circuit of commit 780f912). Seeded noise at tt gave no zero-cross edge and
-no hit at rest and one hit for each of 60 pulses of 0.5 MIP
-(`signoff sim records/noise_supply.toml noise_hits --corner tt`, same
-circuit); its ss_hot run has not been made.
+The table below gives the same rows with every cell on its schematic, from
+`make schematic` at commit aa37e53, before the hit-gate change of commit
+32c637e (Long records, section 4). Only the hit gate differs between the
+two commits.
+
+| Row (schematic)              | Limit         | tt     | ss_hot | ss_cold | ff_cold | ff_hot |
+|------------------------------|---------------|--------|--------|---------|---------|--------|
+| Time walk, 0.5 to 3 MIP (ns) | <= 1.5        | 0.240  | 0.409  | 0.512   | 0.238   | 0.337  |
+| Hit errors                   | 0             | 0      | 0      | 0       | 0       | 0      |
+| Pulse width at 1 MIP (ns)    | <= 100        | 45.5   | 59.0   | 54.8    | 33.7    | 40.4   |
+| Power (mW)                   | <= 5.5 (tt)   | 5.10   |        |         |         |        |
+| Differentiator at rest, pk-pk (mV) | <= 1    | 0.0038 | 0.0073 | 0.0043  | 0.0014  | 0.0022 |
+| Zero-cross edges at rest     | 0             | 0      | 0      | 0       | 0       | 0      |
+| ENC at 30 pF (e)             | <= 1800       | 1336   | 1425   | 1074    | 1289    | 1695   |
+| Jitter at 0.5 MIP (ns)       | <= 8          | 2.50   | 3.56   | 2.50    | 1.78    | 2.68   |
+| Linearity, 2 to 15.4 fC (%)  | <= 3 (tt)     | 1.91   |        |         |         |        |
+| Threshold (MIP)              | 0.2 to 0.4    | 0.286  | 0.312  | 0.311   | 0.285   | 0.262  |
+| Amplitude DAC span (mV)      | >= 25         | 56.0   | 53.8   | 56.3    | 59.6    | 50.8   |
+| Zero-cross DAC span (mV)     | >= 25         | 60.5   | 53.4   | 54.5    | 67.3    | 51.2   |
+| Amplitude offset, 3 sigma (mV) | +-25        | -9.3 to 8.2 |   |         |         |        |
+| Zero-cross offset, 3 sigma (mV) | +-25       | -9.9 to 11.2 |  |         |         |        |
+| CSA phase margin (deg)       | >= 60         | 89.6   | 89.3   | 87.3    | 92.0    | 100.6  |
+| Worst loop phase margin (deg) | >= 60        | 71.2   | 71.9   | 72.1    | 69.5    | 69.5   |
+| CSA margin, no detector (deg) | >= 45        | 63.9   | 66.1   | 62.9    | 66.9    | 75.2   |
+
+Walk is 0.08 to 0.13 ns longer in the CI run, with the drawn cells
+extracted, than on the schematic.
+
+The long records (crossings, mismatch, a threshold near 0.4 MIP, seeded
+noise, supply steps and the supply ramp) are summarised in the
+document Long records (`doc/records/`), each with the run that made it.
 
 The figure below shows the CSA, shaper and differentiator outputs and
-hit_n for 0.5 and 3 MIP in the channel bench at tt of the same run, drawn
-by `doc/plot_channel.py` (`make plots`).
+hit_n for 0.5 and 3 MIP in the channel bench at tt of the same CI run,
+drawn by `doc/plot_channel.py` (`make plots`).
 
 ![Channel waveforms at tt](doc/channel_tt.png)
 
 The whole CI run (`.ci/run` on a clean clone with an empty HOME, commit
-780f912) took 15.6 minutes on 8 cores and 83 CPU-minutes; the sign-off run
-of signoff/zerocross.toml within it took 626 s for its rows. Per-bench CPU
+32c637e) took 19.7 minutes on 8 cores and 102 CPU-minutes. Per-bench CPU
 times were not collected in that run.
 
 ## 3. Use
@@ -132,13 +153,13 @@ The channel has the following pins. The benches feed every supply through
 
 The input pfet's source is on vdd_csa while the strip returns to vss, so a
 step between vdd_csa and vss acts as input charge: 100 uV through the 30 pF
-strip is 3 fC, about 0.78 MIP. The supply-step record at tt read 0.686 MIP
-and one hit for a 100 uV vss step, and 0.136 MIP and no hit for 20 uV
-(`signoff sim records/noise_supply.toml supply_step --corner tt` at commit
-6bfd8a9). Disturbances between vdd_csa and vss within the shaping band must
-stay below 20 uV; the 100 uV vss rows are listed in `signoff/pending`.
-Steps of 100 uV on vdd, dvdd and dvss moved the shaper by at most
-0.0011 MIP in the same run.
+strip is 3 fC, about 0.78 MIP. The supply-step record read 0.68 to
+0.69 MIP at tt and ss_hot, and one hit at tt, for a 100 uV vss step, and at
+most 0.139 MIP and no hit for 20 uV on vss or vdd_csa (`make noise_supply`
+at commit aa37e53). Disturbances between vdd_csa and vss within the
+shaping band must stay below 20 uV; the 100 uV vss rows are listed in
+`signoff/pending`. Steps of 100 uV on vdd, dvdd and dvss moved the shaper
+by at most 0.0013 MIP in the same run.
 
 ## 5. Design notes
 
