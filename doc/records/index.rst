@@ -8,7 +8,8 @@ differentiator and both comparators are simulated from their extracted
 layouts in every record except the schematic one. The first runs were made
 at commit aa37e53, whose circuits are those of commit 780f912. The hit gate
 changed at commit 32c637e (Design failures, note 2.12), and each record was
-started again there. A table names the commit of the run that wrote it.
+started again there. Every table in this folder comes from a run started at
+commit 32c637e, and the figures named at aa37e53 come from the first runs.
 
 1. Crossings of the operating range
 -----------------------------------
@@ -17,7 +18,7 @@ started again there. A table names the commit of the run that wrote it.
 at ten corners that cross the process, supply, temperature and passive
 ranges (ss and ff with the opposite res/cap, tt at 1.62 V and 1.98 V, ss
 cold at 1.98 V, ff hot at 1.98 V, sf cold and fs hot). The table below
-gives the main figures of the run at commit aa37e53, and the table
+gives the main figures of the run at commit 32c637e, and the table
 Crossings of the operating range has every figure.
 
 .. list-table::
@@ -30,7 +31,7 @@ Crossings of the operating range has every figure.
    * - Time walk (ns)
      - at most 1.5
      - ss_cold_lowrc
-     - 0.065 to 0.867
+     - 0.044 to 0.830
    * - Hit errors
      - 0
      - every crossing
@@ -46,7 +47,7 @@ Crossings of the operating range has every figure.
    * - Pulse width at 1 MIP (ns)
      - at most 100
      - ff_hot_highrc
-     - 36.3 to 60.2
+     - 36.2 to 61.1
    * - Worst loop phase margin (deg)
      - at least 60
      - ss_hot_lowrc
@@ -57,25 +58,27 @@ Crossings of the operating range has every figure.
      - 57.9 to 82.0
    * - Walk per zero-cross LSB (ns)
      - at most 0.1
-     - ff_hot_highrc
-     - 0.057 to 0.116, missed at three
+     - ss_cold_1v98
+     - 0.051 to 0.128, missed at two
    * - Power (mW)
      - 5.5 at tt only
      - ff_hot_1v98
      - 4.26 to 5.89
 
 The walk per zero-cross LSB is the timing budget of one residual LSB after
-calibration (design review R1). It is 0.116 ns at ff_hot_highrc, 0.109 ns
-at ss_cold_1v98 and 0.102 ns at ff_cold_highrc, and at the five sign-off
-corners 0.057 to 0.099 ns (``signoff sim signoff/zerocross.toml zclsb`` at
-each corner, same circuit). The slope of a 0.5 MIP pulse at the
+calibration (design review R1). It is 0.128 ns at ss_cold_1v98 and
+0.116 ns at ff_hot_highrc, and at the five sign-off corners 0.057 to
+0.099 ns (``signoff sim signoff/zerocross.toml zclsb`` at each corner, at
+commit aa37e53). At commit aa37e53 the crossings gave 0.102 to 0.116 ns at
+three crossings, so the figure moves by about 0.03 ns between runs that
+differ only in the hit gate. The slope of a 0.5 MIP pulse at the
 differentiator output is lowest where the peaking time is longest, and the
 differentiator's gain of 5 leaves too little slope there. The gain was
 lowered from 8 so that 3 and 4 MIP do not clamp its first lobe. The time
-walk at those three crossings is 0.065 to 0.173 ns, so one residual LSB
-adds at most 0.12 ns to it. The miss is listed in ``signoff/pending``. The ENC at fs_hot
-(1788 e) meets its limit with 0.7 % to spare, and signoff/crossings.toml
-holds it in CI. Power above 5.5 mW at 1.98 V is printed for information,
+walk at those two crossings is 0.194 and 0.222 ns, so one residual LSB
+adds at most 0.13 ns to it. The miss is listed in ``signoff/pending``.
+The ENC at fs_hot (1788 e) meets its limit with 0.7 % to spare, and
+signoff/crossings.toml holds it in CI. Power above 5.5 mW at 1.98 V is printed for information,
 because the specification holds power at the typical corner.
 
 2. Mismatch of the whole channel
@@ -116,7 +119,7 @@ a figure in four places. The table below gives each, over 30 samples.
      - 3 sigma -12.6 to 11.8 mV (amplitude), -10.6 to 11.8 mV (zero-cross)
      - each DAC spans at least 50.8 mV beyond its trip point
 
-The offsets come from the CI run of commit 780f912 (offsets bench, 30
+The offsets come from the CI run of commit 32c637e (offsets bench, 30
 samples), and the threshold over 8 samples from the same run is 0.285 to
 0.286 MIP. The two benches draw their mismatch from the same seeds but over
 different netlists, so the channel train has not been run on the sample
@@ -143,8 +146,8 @@ looked into.
 
 ``make schematic`` runs every row of the specification at the five
 sign-off corners with every cell from its schematic, for the schematic
-table of the results. At commit aa37e53 every built row is met. The walk is 0.238 to
-0.512 ns and the ENC 1074 to 1695 e. The six rows of the model, the logic
+table of the results. At commit 32c637e every built row is met. The walk
+is 0.246 to 0.527 ns and the ENC 1074 to 1695 e. The six rows of the model, the logic
 bench and the logic flow have no bench yet and fail in this record, as they
 are listed in ``signoff/pending`` for CI (table Every row on the
 schematic).
@@ -162,7 +165,7 @@ ss_hot pulse gave two hit edges, which led to the hit-gate change (Design
 failures, note 2.12).
 
 The supply-step bench steps each supply by 100 uV both ways (vdd_csa and
-vss also by 20 uV) at tt and ss_hot. At commit aa37e53, vdd, dvdd and dvss
+vss also by 20 uV) at tt and ss_hot. At commit 32c637e, vdd, dvdd and dvss
 moved the shaper by at most 0.0013 MIP and gave no hit. A vss step of
 100 uV gave 0.68 to 0.69 MIP and one hit at tt, because the strip returns
 to vss while the input transistor's source is on vdd_csa, so the step is
@@ -172,6 +175,6 @@ most 0.139 MIP and no hit. The 100 uV vss rows are listed in
 ``signoff/pending``.
 
 The supply-ramp bench ramps every supply in 10 us with the strip at 0 V
-and times the CSA output to within 1 mV of its DC. At commit aa37e53 this
+and times the CSA output to within 1 mV of its DC. At commit 32c637e this
 took 86.7 us (ss_hot) to 166.2 us (ff_hot), within the sequencer's settle
 step of 327.68 us.

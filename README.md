@@ -72,23 +72,21 @@ ngspice benches calibrate with 7 samples a bit, against 1023 in the
 product, because ngspice transients are noiseless.
 
 The table below gives the same rows with every cell on its schematic, from
-`make schematic` at commit aa37e53, before the hit-gate change of commit
-32c637e (Long records, section 4). Only the hit gate differs between the
-two commits.
+`make schematic` at commit 32c637e (Long records, section 4).
 
 | Row (schematic)              | Limit         | tt     | ss_hot | ss_cold | ff_cold | ff_hot |
 |------------------------------|---------------|--------|--------|---------|---------|--------|
-| Time walk, 0.5 to 3 MIP (ns) | <= 1.5        | 0.240  | 0.409  | 0.512   | 0.238   | 0.337  |
+| Time walk, 0.5 to 3 MIP (ns) | <= 1.5        | 0.246  | 0.431  | 0.527   | 0.246   | 0.336  |
 | Hit errors                   | 0             | 0      | 0      | 0       | 0       | 0      |
-| Pulse width at 1 MIP (ns)    | <= 100        | 45.5   | 59.0   | 54.8    | 33.7    | 40.4   |
+| Pulse width at 1 MIP (ns)    | <= 100        | 44.7   | 58.9   | 54.7    | 33.7    | 40.4   |
 | Power (mW)                   | <= 5.5 (tt)   | 5.10   |        |         |         |        |
-| Differentiator at rest, pk-pk (mV) | <= 1    | 0.0038 | 0.0073 | 0.0043  | 0.0014  | 0.0022 |
+| Differentiator at rest, pk-pk (mV) | <= 1    | 0.0036 | 0.0160 | 0.0075  | 0.0012  | 0.0019 |
 | Zero-cross edges at rest     | 0             | 0      | 0      | 0       | 0       | 0      |
 | ENC at 30 pF (e)             | <= 1800       | 1336   | 1425   | 1074    | 1289    | 1695   |
 | Jitter at 0.5 MIP (ns)       | <= 8          | 2.50   | 3.56   | 2.50    | 1.78    | 2.68   |
 | Linearity, 2 to 15.4 fC (%)  | <= 3 (tt)     | 1.91   |        |         |         |        |
 | Threshold (MIP)              | 0.2 to 0.4    | 0.286  | 0.312  | 0.311   | 0.285   | 0.262  |
-| Amplitude DAC span (mV)      | >= 25         | 56.0   | 53.8   | 56.3    | 59.6    | 50.8   |
+| Amplitude DAC span (mV)      | >= 25         | 57.0   | 53.8   | 56.3    | 59.6    | 50.8   |
 | Zero-cross DAC span (mV)     | >= 25         | 60.5   | 53.4   | 54.5    | 67.3    | 51.2   |
 | Amplitude offset, 3 sigma (mV) | +-25        | -9.3 to 8.2 |   |         |         |        |
 | Zero-cross offset, 3 sigma (mV) | +-25       | -9.9 to 11.2 |  |         |         |        |
@@ -96,8 +94,8 @@ two commits.
 | Worst loop phase margin (deg) | >= 60        | 71.2   | 71.9   | 72.1    | 69.5    | 69.5   |
 | CSA margin, no detector (deg) | >= 45        | 63.9   | 66.1   | 62.9    | 66.9    | 75.2   |
 
-Walk is 0.08 to 0.13 ns longer in the CI run, with the drawn cells
-extracted, than on the schematic.
+Walk is 0.07 to 0.12 ns longer with the drawn cells extracted than on
+the schematic.
 
 The long records (crossings, mismatch, a threshold near 0.4 MIP, seeded
 noise, supply steps and the supply ramp) are summarised in the
@@ -156,7 +154,7 @@ step between vdd_csa and vss acts as input charge: 100 uV through the 30 pF
 strip is 3 fC, about 0.78 MIP. The supply-step record read 0.68 to
 0.69 MIP at tt and ss_hot, and one hit at tt, for a 100 uV vss step, and at
 most 0.139 MIP and no hit for 20 uV on vss or vdd_csa (`make noise_supply`
-at commit aa37e53). Disturbances between vdd_csa and vss within the
+at commit 32c637e). Disturbances between vdd_csa and vss within the
 shaping band must stay below 20 uV; the 100 uV vss rows are listed in
 `signoff/pending`. Steps of 100 uV on vdd, dvdd and dvss moved the shaper
 by at most 0.0013 MIP in the same run.
