@@ -217,10 +217,11 @@ and the fix. Figures come from the block testbenches under
     lobe at the differentiator had ended 24 ns after the crossing while the
     amplitude window was still open, noise held zc low for 8.2 ns, which
     cleared the held state through zclong (about 3 ns), and zc rose again
-    1.5 ns before amp fell. A first fix lengthened the RC to 14 ns and
-    still failed on the same pulse, because the RC also discharged slowly
-    while zc was high, so after a short zc high it fired almost as soon as
-    zc fell. Fix: an nfet empties the RC while zc is high, and the RC
+    1.5 ns before amp fell. A first fix (commit 799424d) lengthened the RC
+    to 14 ns and still failed on the same pulse in an ngspice run of the
+    record's ss_hot folder with that hit gate, because the RC also
+    discharged slowly while zc was high. In the CI run of 799424d at ss_hot
+    it ended the first hit of the 45 ns pair 0.7 ns after zc fell. Fix: an nfet empties the RC while zc is high, and the RC
     (240 kOhm, 50 fF) ends the hit 9.5 ns (ff_hot) to 16.4 ns (ss_hot)
     after zc falls. In the channel train the first lobe of the second
     charge of the 45 ns pair holds zc low for 20.6 ns (ff_hot) to 24.8 ns

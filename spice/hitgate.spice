@@ -67,7 +67,7 @@ XMNCD2   caldb   cald     dvss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15  ad
 * zclong rises when zc has been low for about 11 ns and falls with zc. It
 * clears the held state for a charge that piles up while amp is still high,
 * whose first lobe holds zc low for 20 ns or more. Noise at the end of a
-* 0.5 MIP pulse holds zc low for 8 ns and more, and a shorter filter let
+* 0.5 MIP pulse held zc low for 8.2 ns at ss_hot, and a 3 ns filter let
 * that clear the hit and set it again. XMNRZ empties the RC as soon as zc
 * rises, so the filter always times one low stretch of zc from its start.
 XRZL     zcb     rcz      vss          sky130_fd_pr__res_high_po  w=0.35 l=257              $ 240 kohm
