@@ -32,9 +32,10 @@ The table lists the findings of the first review (R1 to R11).
        slope at the crossing, and the ``zclsb`` bench (``make sim
        BENCH=zclsb``, outside CI because no row reads it), which searches
        the zero-cross code with op runs and prints the walk per LSB
-       (lsb_walk_ns). It gives 0.057 to 0.099 ns at the five corners and
-       up to 0.116 ns at the crossings (Long records, section 1), and the
-       crossing miss is listed in pending
+       (lsb_walk_ns). It gives 0.057 to 0.099 ns at the five corners
+       (commit aa37e53) and up to 0.128 ns at the crossings (commit
+       32c637e, Long records, section 1), and the crossing miss is listed
+       in pending
    * - R2
      - Pole-zero path carrying the CSA output DC into the shaper, which
        pulled the baseline out of the amplitude window
