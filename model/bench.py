@@ -63,7 +63,10 @@ def finish(process, log):
 # ------------------------------------------------------------------ model runs
 
 def run_model(directory, params, stimulus, stop_ns, name, thr_offset=24, seed=1, extra=()):
-    events = Path(directory) / f"{name}.events"
+    directory = Path(directory).resolve()
+    events = directory / f"{name}.events"
+    params = Path(params).resolve()
+    stimulus = Path(stimulus).resolve()
     command = [str(MODEL), f"+params={params}", f"+stimulus={stimulus}",
                f"+events={events}", f"+stop_ns={stop_ns:.3f}", f"+thr_offset={thr_offset}",
                f"+seed={seed}", *extra]

@@ -186,7 +186,7 @@ def full_rate(folder, params, hits_wanted=100_000, rate_mhz=1.4):
     """Poisson arrivals of a Landau-like charge spectrum (Moyal, most probable
     1 MIP, scale 0.09 MIP, cut at 10 MIP)."""
     rng = np.random.default_rng(5)
-    count = int(hits_wanted * 1.03)
+    count = int(hits_wanted * 1.07)
     gaps = rng.exponential(1000.0 / rate_mhz, count)
     times = START_NS + np.cumsum(gaps)
     charges = 1.0 + 0.09 * (-np.log(rng.chisquare(1, count)))
