@@ -4,8 +4,7 @@ Design review
 The plan of the channel was reviewed before any circuit existed, a second
 reading of the plan added four cases, and a review of the first cut added
 R12 to R18. Each finding below gives its failing case, severity, the fix
-taken and the test or run that covers it. A finding whose part is not built
-yet names that part, and the part is listed in ``signoff/pending``.
+taken and the test or run that covers it.
 
 1. First review
 ---------------
@@ -63,8 +62,11 @@ The table lists the findings of the first review (R1 to R11).
      - serious
      - The sample count is a parameter, 1023 in the product and 7 in the
        noiseless benches
-     - The model's calibration record and the logic bench, both later
-       parts, listed in pending
+     - The model's calibration record (``make model_records`` at commit
+       ebe1a94): 200 noise seeds per corner at N = 1023 leave the
+       zero-cross code 0.66 to 0.98 LSB rms (0.30 to 0.54 mV) and at most
+       2 LSB off, and the walk at most 0.509 ns. The ``logic`` bench in CI
+       calibrates twice with noisy comparator outputs at N = 1023
    * - R5
      - A subthreshold Rf returns too little current at 1.4 MHz, and the
        CSA drifts to its floor
@@ -72,7 +74,11 @@ The table lists the findings of the first review (R1 to R11).
      - Rf is a pfet_01v8_lvt pair biased by a replica at about 40 nA, in
        moderate inversion
      - ``linearity`` bench with 11 and 22 nA into the input (rf_shift_mv,
-       rf_nonlinearity_pct). The full-rate record is a model part
+       rf_nonlinearity_pct). The model's full-rate record (``make
+       model_records`` at commit ebe1a94, over 10^5 hits at 1.4 MHz at tt
+       and ss_cold) finds every charge with no other within 1 us and moves
+       the baseline by at most 0.0012 MIP. The model has no Rf, so the Rf
+       margin rests on the linearity bench
    * - R6
      - Input pfet on vdd while the strip returns to vss, and comparators
        switching supply current through the shared feed
@@ -109,8 +115,9 @@ The table lists the findings of the first review (R1 to R11).
      - minor
      - A keep rule for each DAC, and a search or apply that ends at a DAC
        end leaves cal_done low
-     - ``threshold`` bench zc_span_mv at every corner. The logic bench
-       with trips at 0 and 255 is a later part, listed in pending
+     - ``threshold`` bench zc_span_mv at every corner, and the ``logic``
+       bench in CI, whose cases trip each DAC at codes 0 and 255 and
+       saturate the amplitude code with thr_offset 63
    * - R11
      - A 0.5 mV LSB at 10 uA needs 50 ohm units, below one res_high_po
        head resistance

@@ -384,3 +384,31 @@ and the fix. Figures come from the block testbenches under
     guard rings drawn over one shared side (licon, mcon) and same-net vias
     0.305 um apart (via.2) failed DRC. Fix: overlapping implants, a skip
     option for ring sides, and stripes joined on met1.
+
+6. Model
+--------
+
+6.1 Fixture comparators switching on the analog supply
+    The front-end fixture's comparators switch on vdd and vss. With the
+    noise bench's 150 mV amplitude threshold only the 2 and 3 MIP pulses
+    switched the amplitude comparator, and that moved their zero crossing
+    0.6 ns earlier at tt. The first model bench took this for large-signal
+    compression and gave the model 0.75 ns of walk against 0.36 ns on the
+    transistors (model.error_ns 0.42 ns at tt, first ``signoff sim`` of the
+    model bench). Fix: the model's front-end bench puts both fixture
+    thresholds far below their signals, so neither comparator switches.
+    The compression then fits to zero and the error is 0.116 ns.
+
+6.2 Model walk short of the transistors
+    With quiet comparators the fixture's 3 MIP crossing is 0.25 ns later
+    than the 1 MIP one, while in the channel train it is 0.15 ns earlier.
+    The model follows neither, so its walk is 0.15 ns at tt against 0.36 ns
+    on the transistors (model bench, commit ebe1a94), and the hit-time
+    error of 0.12 to 0.20 ns over the five corners is mostly this. The
+    cause has not been found. Compression is fitted only from zero up,
+    because a negative cube term runs away above about 10 MIP.
+
+6.3 Relative paths in the model runs
+    The first model records failed at once: the model binary runs in its
+    own folder, and the parameter file was named relative to the project.
+    Fix: every path handed to the model is made absolute.

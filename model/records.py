@@ -259,7 +259,7 @@ def report(spec, folder, run, jobs):
         if corner in ("tt", "ss_cold"):
             results[corner]["fullrate"] = full_rate(work, params)
 
-    text = ["Model records", "-------------", "",
+    text = ["", "Model records", "-------------", "",
             f"The records below run the channel model with the parameters that the",
             f"model bench took from block simulations at each corner ({run}).", ""]
     rows = []

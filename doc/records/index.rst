@@ -148,9 +148,8 @@ looked into.
 sign-off corners with every cell from its schematic, for the schematic
 table of the results. At commit 32c637e every built row is met. The walk
 is 0.246 to 0.527 ns and the ENC 1074 to 1695 e. The six rows of the model, the logic
-bench and the logic flow have no bench yet and fail in this record, as they
-are listed in ``signoff/pending`` for CI (table Every row on the
-schematic).
+bench and the logic flow had no bench at that commit and fail in this
+record (table Every row on the schematic).
 
 5. Seeded noise, supply steps and the supply ramp
 -------------------------------------------------
@@ -178,3 +177,17 @@ The supply-ramp bench ramps every supply in 10 us with the strip at 0 V
 and times the CSA output to within 1 mV of its DC. At commit 32c637e this
 took 86.7 us (ss_hot) to 166.2 us (ff_hot), within the sequencer's settle
 step of 327.68 us.
+
+6. Channel model
+----------------
+
+``make model_records`` runs the model bench at the five corners, which
+simulates the blocks, fits the model's parameters and compares the model
+with the transistor channel train, and then runs four long records on the
+model with each corner's parameters: an s-curve scan with its
+complementary error function fit, 200 noisy calibrations at N = 1023, the
+linearity of the shaper, and a full-rate run of over 10^5 hits at tt and
+ss_cold (table Channel model at every corner, commit ebe1a94). The model's
+hit time agrees with the transistors within 0.116 (tt) to 0.204 ns
+(ff_hot). The s-curve noise lies within 6 % of the ENC from .noise. The
+datasheet, section 7, summarises the other records.

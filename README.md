@@ -41,8 +41,9 @@ ss_cold 1.62 V -20 C, ff_cold 1.98 V -20 C, ff_hot 1.62 V 85 C with low
 res/cap). All figures come from the `signoff run signoff/zerocross.toml`
 that CI made on a clean clone of commit 32c637e, with the differentiator and
 both comparators extracted and the other blocks on the schematic; the bench
-named in the last column made each. The rows of the model, the logic bench
-and the logic flow have no bench yet and are listed in `signoff/pending`.
+named in the last column made each. The datasheet (`doc/datasheet.rst`)
+gives every figure with its minimum and maximum over the corners, the
+model, the calibration logic and the known limits.
 
 | Row                          | Limit         | tt     | ss_hot | ss_cold | ff_cold | ff_hot | Bench     |
 |------------------------------|---------------|--------|--------|---------|---------|--------|-----------|
@@ -64,6 +65,18 @@ and the logic flow have no bench yet and are listed in `signoff/pending`.
 | CSA phase margin (deg)       | >= 60         | 89.2   | 89.0   | 87.1    | 91.4    | 100.6  | stability |
 | Worst loop phase margin (deg) | >= 60        | 70.0   | 70.4   | 70.8    | 68.9    | 67.5   | stability |
 | CSA margin, no detector (deg) | >= 45        | 63.9   | 66.1   | 62.9    | 66.9    | 75.2   | stability |
+
+The rows of the model and the calibration logic were added after that run,
+and come from their own benches at commits 9981df3 and ebe1a94, as below.
+
+| Row                          | Limit         | Figure | Source                                        |
+|------------------------------|---------------|--------|-----------------------------------------------|
+| Model against transistors, hit time, 0.5 to 3 MIP (ns) | <= 0.5 (tt) | 0.116 | `model` bench, `make model_records` at ebe1a94 |
+| Logic bench failures         | 0             | 0      | `logic` bench, `signoff sim` at 9981df3        |
+| Unknown outputs after reset (Icarus) | 0     | 0      | `logic` bench, `signoff sim` at 9981df3        |
+| Flow violations              | 0             | 0      | `flow` bench, `signoff sim` at 9981df3         |
+| Setup slack, slow and fast, 5 % derate (ns) | >= 0 | 1.378 | `flow` bench, `signoff sim` at 9981df3  |
+| Hold slack, slow and fast, 5 % derate (ns)  | >= 0 | 0.160 | `flow` bench, `signoff sim` at 9981df3  |
 
 The stretch goal for walk (0.6 ns) is met at every corner, with 5 ps to
 spare at ss_cold; the ENC stretch goal (1300 e) is missed at tt, ss_hot
@@ -98,7 +111,7 @@ Walk is 0.07 to 0.12 ns longer with the drawn cells extracted than on
 the schematic.
 
 The long records (crossings, mismatch, a threshold near 0.4 MIP, seeded
-noise, supply steps and the supply ramp) are summarised in the
+noise, supply steps, the supply ramp and the channel model) are summarised in the
 document Long records (`doc/records/`), each with the run that made it.
 
 The figure below shows the CSA, shaper and differentiator outputs and
@@ -113,20 +126,26 @@ times were not collected in that run.
 
 ## 3. Use
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Yosys with
-read_slang, Python 3 with NumPy and SciPy, the SKY130 kit under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus
+Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in
+`$FLOW_HOME`, KLayout, Python 3 with NumPy, SciPy and Matplotlib, the
+SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+command. The last line
 that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
 ```
-make            # builds the Verilator model for d_cosim and lints the RTL
+make            # builds the d_cosim sequencer and the channel model, lints the RTL
 make channel    # runs the channel bench at the typical corner and prints its figures
 make test       # measurement tests, then signoff run signoff/zerocross.toml
 ```
 
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner.
+`make model_records` runs the model bench at every corner and the model's
+long records, and `make logic_params` renews the parameters of the logic
+bench. The flow bench needs OpenROAD-flow-scripts in `$FLOW_HOME` and
+Icarus Verilog for the reset test.
 
 ## 4. Pins
 
@@ -187,11 +206,14 @@ The following table lists the main folders.
 |-----------------|-----------------------------------------------------------------|
 | `spice/`        | cells and the channel top level                                 |
 | `rtl/`          | calibration sequencer and its d_cosim wrapper                   |
-| `benches/`      | ngspice benches of the specification rows, block benches under `blocks/` |
+| `benches/`      | ngspice benches of the specification rows, block benches under `blocks/`, the model's block benches under `model/` |
 | `measure/`      | hit-time and threshold measurement of the channel benches       |
 | `tests/`        | tests of the measurement code, with their inputs in `tests/cases/` |
 | `signoff/`      | sign-off configuration, locked limits and the pending list      |
 | `layout/`       | drawing scripts of the differentiator and the comparator (KLayout) |
 | `records/`      | sign-off configurations of the long records, and their table writer |
 | `doc/`          | design review findings, design failures, plots and their generators |
-| `doc/records/`  | results tables of the long records (`make records`), each naming its run |
+| `doc/records/`  | results tables of the long records (`make records`, `make model_records`), each naming its run |
+| `model/`        | real-number channel model, its parameter bench and its long records |
+| `logic/`        | calibration logic bench on the model, and the Icarus reset test  |
+| `flow/`         | the sequencer's OpenROAD flow script and constraints            |
