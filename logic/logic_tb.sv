@@ -75,8 +75,8 @@ module logic_tb;
     endtask
 
     // One calibration from reset. tolerance_v is the threshold error allowed
-    // with noise, 2 mV or about 2.5 sigma of 1023 samples at the zero-cross
-    // comparator; a noise-free search must land exactly.
+    // with noise, 2 mV against the 0.3 to 0.5 mV rms of the model's
+    // calibration record; a noise-free search must land exactly.
     task automatic calibrate(input string name, input real shaper_v, input real diff_v,
                              input int offset, input real noise, input real tolerance_v);
         int amp_tolerance, zc_tolerance;

@@ -78,6 +78,8 @@ def run_model(directory, params, stimulus, stop_ns, name, thr_offset=24, seed=1,
     for key, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M):
         summary[key] = float(value)
     hits, amp_edges, charges = [], [], []
+    if not events.exists():
+        raise MeasureError(f"the model run {name} wrote no events")
     for line in events.read_text().splitlines():
         fields = line.split()
         try:

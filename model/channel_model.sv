@@ -32,8 +32,37 @@ module channel_model #(
     localparam int SLOPES     = 6;
     localparam int PARAMETERS = 27 + 4 * SLOPES;
 
+    // A number as one word. Verilator's $sscanf takes "1.2.3" as 1.2, so the
+    // characters are checked first.
+    function automatic bit number(input string word, output real value);
+        int dots, exponents;
+        value = 0.0;
+        if (word == "") return 1'b0;
+        dots = 0;
+        exponents = 0;
+        for (int i = 0; i < word.len(); i++) begin
+            if (word[i] == ".") dots += 1;
+            else if (word[i] == "e" || word[i] == "E") exponents += 1;
+            else if (!(word[i] inside {["0":"9"], "+", "-"})) return 1'b0;
+        end
+        if (dots > 1 || exponents > 1) return 1'b0;
+        return $sscanf(word, "%f", value) == 1;
+    endfunction
+
+    // A "name value" line with nothing after the value.
+    function automatic bit number_line(input string text, output string name, output real value);
+        string word, rest;
+        name = "";
+        word = "";
+        rest = "";
+        value = 0.0;
+        void'($sscanf(text, "%s %s %s", name, word, rest));
+        if (name == "" || rest != "") return 1'b0;
+        return number(word, value);
+    endfunction
+
     task automatic read_parameters(input string path);
-        int    fd, fields, line;
+        int    fd, line;
         string text, name;
         real   value;
         bit    seen[string];
@@ -44,8 +73,7 @@ module channel_model #(
         while ($fgets(text, fd) != 0) begin
             line += 1;
             if (text.len() < 2 || text[0] == "#") continue;
-            fields = $sscanf(text, "%s %f", name, value);
-            if (fields != 2) $fatal(1, "%s: line %0d unparsed", path, line);
+            if (!number_line(text, name, value)) $fatal(1, "%s: line %0d unparsed", path, line);
             seen[name] = 1'b1;
             case (name)
                 "step_ns":        step_ns        = value;
@@ -145,6 +173,29 @@ module channel_model #(
         end
     endfunction
 
+    // One step of a discriminator. A crossing of level through zero between
+    // the last step and now schedules an edge; the output takes it once its
+    // time has passed, and the function then returns 1 if the output moved.
+    function automatic bit discriminate(input real level, input real now, inout real previous,
+                                        inout bit state, inout bit pending,
+                                        inout real edge_at, inout bit edge_to);
+        bit moved;
+        if ((level > 0.0) != (previous > 0.0)) begin
+            edge_at = now - step_ns * level / (level - previous)
+                    + delay_for((level - previous) / step_ns, level > 0.0);
+            edge_to = level > 0.0;
+            pending = 1'b1;
+        end
+        previous = level;
+        moved = 1'b0;
+        if (pending && edge_at <= now) begin
+            pending = 1'b0;
+            moved = edge_to != state;
+            state = edge_to;
+        end
+        return moved;
+    endfunction
+
     // ---------------------------------------------------------------- charge input
     // The bench calls inject() at the arrival time. Charges wait here until
     // the next step, which places each exactly at its own arrival time.
@@ -180,13 +231,16 @@ module channel_model #(
 
     // ---------------------------------------------------------------- discriminators
     // Each output edge is scheduled at the interpolated crossing plus the
-    // delay for its slope. An edge that would land before a pending one
-    // replaces it, as a real comparator swallows a short glitch.
+    // delay for its slope. A crossing while an edge is pending replaces it,
+    // as a real comparator swallows a short glitch. Lint does not count the
+    // inout arguments of discriminate() as uses, so its warning is off here.
+    /* verilator lint_off UNUSEDSIGNAL */
     real amp_in_prev, zc_in_prev;
-    bit  amp_state, zc_state;
-    real amp_edge_at, zc_edge_at;
     bit  amp_edge_to, zc_edge_to;
     bit  amp_pending, zc_pending;
+    /* verilator lint_on UNUSEDSIGNAL */
+    bit  amp_state, zc_state;
+    real amp_edge_at, zc_edge_at;
 
     // comparator outputs, gate state and their edge times
     logic amp, zc, arm;
@@ -289,7 +343,7 @@ module channel_model #(
     endfunction
 
     // ---------------------------------------------------------------- time step
-    real now, elapsed, noise_step, shaper_in, cr_in, cr_next, crossing, slope, level;
+    real now, elapsed, noise_step, shaper_in, cr_in, cr_next;
     int  waiting;
     bit  amp_now, rca, amps, cald, zclong, zc_armed;
 
@@ -343,40 +397,17 @@ module channel_model #(
             zc_thr_v  = zc_bot_v + zc_lsb_v * $itor(zc_code) + zc_trip_v;
 
             // amplitude discriminator
-            level = shaper_v - amp_thr_v;
-            if ((level > 0.0) != (amp_in_prev > 0.0)) begin
-                crossing = now - step_ns * level / (level - amp_in_prev);
-                slope    = (level - amp_in_prev) / step_ns;
-                amp_edge_at = crossing + delay_for(slope, level > 0.0);
-                amp_edge_to = level > 0.0;
-                amp_pending = 1'b1;
-            end
-            amp_in_prev = level;
-            if (amp_pending && amp_edge_at <= now) begin
-                amp_pending = 1'b0;
-                if (amp_edge_to != amp_state) begin
-                    amp_state = amp_edge_to;
-                    if (amp_state) amp_rise_at = amp_edge_at;
-                    else amp_fall_at = amp_edge_at;
-                    if (log_fd != 0 && cal_done)
-                        $fdisplay(log_fd, "%s %.4f", amp_state ? "amp_rise" : "amp_fall", amp_edge_at);
-                end
+            if (discriminate(shaper_v - amp_thr_v, now, amp_in_prev, amp_state, amp_pending,
+                             amp_edge_at, amp_edge_to)) begin
+                if (amp_state) amp_rise_at = amp_edge_at;
+                else amp_fall_at = amp_edge_at;
+                if (log_fd != 0 && cal_done)
+                    $fdisplay(log_fd, "%s %.4f", amp_state ? "amp_rise" : "amp_fall", amp_edge_at);
             end
 
             // zero-cross discriminator
-            level = diff_v - zc_thr_v;
-            if ((level > 0.0) != (zc_in_prev > 0.0)) begin
-                crossing = now - step_ns * level / (level - zc_in_prev);
-                slope    = (level - zc_in_prev) / step_ns;
-                zc_edge_at = crossing + delay_for(slope, level > 0.0);
-                zc_edge_to = level > 0.0;
-                zc_pending = 1'b1;
-            end
-            zc_in_prev = level;
-            if (zc_pending && zc_edge_at <= now) begin
-                zc_pending = 1'b0;
-                zc_state = zc_edge_to;
-            end
+            void'(discriminate(diff_v - zc_thr_v, now, zc_in_prev, zc_state, zc_pending,
+                               zc_edge_at, zc_edge_to));
 
             // hit gate
             amp_now = amp_state;

@@ -41,9 +41,9 @@ module model_tb;
 
     // ---------------------------------------------------------------- charges
     // One "time_ns charge_mip" pair a line, in time order.
-    string stimulus_file;
+    string stimulus_file, line, time_text;
     real   stop_ns, at_ns, charge_mip;
-    int    fd, fields, count;
+    int    fd, count;
 
     initial begin
         if (!$value$plusargs("stop_ns=%f", stop_ns)) $fatal(1, "no +stop_ns=");
@@ -51,9 +51,10 @@ module model_tb;
         if ($value$plusargs("stimulus=%s", stimulus_file)) begin
             fd = $fopen(stimulus_file, "r");
             if (fd == 0) $fatal(1, "cannot open %s", stimulus_file);
-            while (!$feof(fd)) begin
-                fields = $fscanf(fd, "%f %f\n", at_ns, charge_mip);
-                if (fields != 2) $fatal(1, "%s: line %0d unparsed", stimulus_file, count + 1);
+            while ($fgets(line, fd) != 0) begin
+                if (!channel.number_line(line, time_text, charge_mip)
+                    || !channel.number(time_text, at_ns))
+                    $fatal(1, "%s: line %0d unparsed", stimulus_file, count + 1);
                 if (at_ns < $realtime) $fatal(1, "%s: line %0d out of time order", stimulus_file, count + 1);
                 #(at_ns - $realtime);
                 channel.inject(charge_mip);

@@ -58,16 +58,13 @@ def front_end(charge, p, step=FIT_STEP_NS, stop=300.0):
     decay = np.exp(-step / tau)
     ratio = step / tau
     tail_decay = np.exp(-step / p["residue_ns"])
-    diff_decay = np.exp(-step / p["diff_ns"])
-    pole_decay = np.exp(-step / p["diff_pole_ns"])
     peak_scale = p["gain_v"] / (4.5 * np.exp(-3.0))
 
     count = int(stop / step)
     time = np.arange(1, count + 1) * step
     shaper = np.zeros(count)
-    diff = np.zeros(count)
     stage = np.zeros(4)
-    tail = cr_state = diff_out = previous = 0.0
+    tail = 0.0
     injected = False
     for index, now in enumerate(time):
         stage = decay * np.array([
@@ -83,16 +80,8 @@ def front_end(charge, p, step=FIT_STEP_NS, stop=300.0):
             stage += fall * np.array([1, x, x * x / 2, x ** 3 / 6])
             injected = True
         stage[3] -= p["compression"] * stage[3] ** 3 * step
-        value = peak_scale * (stage[3] + tail)
-        cr_in = 0.5 * (value + previous)
-        cr_next = cr_state * diff_decay + (1 - diff_decay) * cr_in
-        diff_out = diff_out * pole_decay + (1 - pole_decay) * (
-            -p["diff_gain"] * (cr_in - 0.5 * (cr_state + cr_next)))
-        cr_state = cr_next
-        previous = value
-        shaper[index] = value
-        diff[index] = diff_out
-    return time, shaper, diff
+        shaper[index] = peak_scale * (stage[3] + tail)
+    return time, shaper, differentiator(time, shaper, p)
 
 
 def differentiator(time, shaper, p):

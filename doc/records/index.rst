@@ -8,8 +8,10 @@ differentiator and both comparators are simulated from their extracted
 layouts in every record except the schematic one. The first runs were made
 at commit aa37e53, whose circuits are those of commit 780f912. The hit gate
 changed at commit 32c637e (Design failures, note 2.12), and each record was
-started again there. Every table in this folder comes from a run started at
-commit 32c637e, and the figures named at aa37e53 come from the first runs.
+started again there. Every table in this folder but the model's comes from
+a run started at commit 32c637e, and the figures named at aa37e53 come from
+the first runs. The model record was run at commit ebe1a94, whose circuits
+are those of commit 32c637e.
 
 1. Crossings of the operating range
 -----------------------------------

@@ -147,6 +147,24 @@ long records, and `make logic_params` renews the parameters of the logic
 bench. The flow bench needs OpenROAD-flow-scripts in `$FLOW_HOME` and
 Icarus Verilog for the reset test.
 
+### Planted faults
+
+Each configuration lists its planted faults, patches in `tests/faults/`
+that `signoff run` applies to a copy of the project. The table below gives
+each and the row that catches it.
+
+| Patch                        | Slip                                              | Caught by                      |
+|------------------------------|---------------------------------------------------|--------------------------------|
+| servo_cap_small.patch        | baseline servo capacitor 7 um square, not 27 um   | loop_phase_margin (zerocross)  |
+| shaper_feedback_cap.patch    | shaper feedback capacitor 8 fF, not 16 fF         | enc (zerocross)                |
+| zc_apply_wrong_side.patch    | zero-cross code moved up, not down, at apply      | logic_bench (zerocross)        |
+| fb_unit_unstrapped.patch     | differentiator feedback unit left unstrapped in the layout | zero_cross_shift (differentiator) |
+
+The shaper capacitor fault also moves the model's parameters: in a
+`signoff sim` of the model bench at tt on a patched copy of commit 9981df3,
+the peaking time went from 24.4 to 17.1 ns and the peak gain from 82.9 to
+122.1 mV/MIP.
+
 ## 4. Pins
 
 The channel has the following pins. The benches feed every supply through
