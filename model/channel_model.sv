@@ -150,27 +150,20 @@ module channel_model #(
     // Delay against the input slope at the crossing, interpolated in the
     // logarithm of the slope and held at the ends of the table.
     function automatic real delay_for(input real slope_v_per_ns, input bit rising);
+        real slopes[SLOPES], delays[SLOPES];
         real slope, x, frac;
         int  index;
 
+        slopes = rising ? rise_slope : fall_slope;
+        delays = rising ? rise_delay : fall_delay;
         slope = $log10((slope_v_per_ns > 0.0 ? slope_v_per_ns : -slope_v_per_ns) * 1e9);
-        if (rising) begin
-            if (slope <= $log10(rise_slope[0])) return rise_delay[0];
-            if (slope >= $log10(rise_slope[SLOPES-1])) return rise_delay[SLOPES-1];
-            index = 0;
-            while (slope > $log10(rise_slope[index+1])) index += 1;
-            x    = $log10(rise_slope[index]);
-            frac = (slope - x) / ($log10(rise_slope[index+1]) - x);
-            return rise_delay[index] + frac * (rise_delay[index+1] - rise_delay[index]);
-        end else begin
-            if (slope <= $log10(fall_slope[0])) return fall_delay[0];
-            if (slope >= $log10(fall_slope[SLOPES-1])) return fall_delay[SLOPES-1];
-            index = 0;
-            while (slope > $log10(fall_slope[index+1])) index += 1;
-            x    = $log10(fall_slope[index]);
-            frac = (slope - x) / ($log10(fall_slope[index+1]) - x);
-            return fall_delay[index] + frac * (fall_delay[index+1] - fall_delay[index]);
-        end
+        if (slope <= $log10(slopes[0])) return delays[0];
+        if (slope >= $log10(slopes[SLOPES-1])) return delays[SLOPES-1];
+        index = 0;
+        while (slope > $log10(slopes[index+1])) index += 1;
+        x    = $log10(slopes[index]);
+        frac = (slope - x) / ($log10(slopes[index+1]) - x);
+        return delays[index] + frac * (delays[index+1] - delays[index]);
     endfunction
 
     // One step of a discriminator. A crossing of level through zero between

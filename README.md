@@ -161,7 +161,8 @@ each and the row that catches it.
 | fb_unit_unstrapped.patch     | differentiator feedback unit left unstrapped in the layout | zero_cross_shift (differentiator) |
 
 The shaper capacitor fault also moves the model's parameters: in a
-`signoff sim` of the model bench at tt on a patched copy of commit 9981df3,
+`signoff sim` of the model bench at tt on a patched copy of the tree
+committed as 9981df3,
 the peaking time went from 24.4 to 17.1 ns and the peak gain from 82.9 to
 122.1 mV/MIP.
 
