@@ -534,7 +534,8 @@ sequencer with its product parameters through the kit's stock OpenROAD
 flow on sky130hd at 50 MHz, with both corners repaired, and times the
 routed block at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 Liberty corners with a 5 % derate. The table below gives the figures of
-``signoff sim`` of both benches at commit 9981df3.
+the CI run of commit 34401c8, the same as ``signoff sim`` of both benches
+at commit 9981df3.
 
 .. list-table::
    :header-rows: 1

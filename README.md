@@ -66,8 +66,9 @@ model, the calibration logic and the known limits.
 | Worst loop phase margin (deg) | >= 60        | 70.0   | 70.4   | 70.8    | 68.9    | 67.5   | stability |
 | CSA margin, no detector (deg) | >= 45        | 63.9   | 66.1   | 62.9    | 66.9    | 75.2   | stability |
 
-The rows of the model and the calibration logic were added after that run,
-and come from their own benches at commits 9981df3 and ebe1a94, as below.
+The rows of the model and the calibration logic were added after that run.
+The table below gives them from the CI run of commit 34401c8, which gave
+the same figures as the runs named in the last column.
 
 | Row                          | Limit         | Figure | Source                                        |
 |------------------------------|---------------|--------|-----------------------------------------------|
@@ -120,9 +121,11 @@ drawn by `doc/plot_channel.py` (`make plots`).
 
 ![Channel waveforms at tt](doc/channel_tt.png)
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, commit
-32c637e) took 19.7 minutes on 8 cores and 102 CPU-minutes. Per-bench CPU
-times were not collected in that run.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME) took
+20.5 minutes on 8 cores and 109 CPU-minutes at commit 34401c8, with the
+model, logic and flow benches and three planted faults in zerocross; every
+configuration gave SIGNOFF PASS, and the model, logic and flow rows gave the
+figures of the table above. Per-bench CPU times were not collected.
 
 ## 3. Use
 
