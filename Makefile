@@ -87,9 +87,9 @@ plots:
 # Long runs outside CI. Each writes doc/records/NAME.rst from its own sign-off
 # run, misses included, and fails after writing it if that run failed.
 # JOBS=N limits the cores a run takes. `make records` runs them all, about
-# five CPU-hours.
+# six CPU-hours.
 
-RECORDS := crossings mismatch threshold04 schematic noise_supply
+RECORDS := crossings mismatch threshold04 schematic noise_supply model_crossings
 .PHONY: records $(RECORDS)
 
 title_crossings   := Crossings of the operating range
@@ -97,6 +97,7 @@ title_mismatch    := Mismatch of the whole channel
 title_threshold04 := Threshold near 0.4 MIP
 title_schematic   := Every row on the schematic
 title_noise_supply := Seeded noise, supply steps and the supply ramp
+title_model_crossings := Channel model at the crossings
 
 records: $(RECORDS)
 

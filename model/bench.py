@@ -56,7 +56,8 @@ def start_ngspice(path, log):
 def finish(process, log):
     if process.wait() != 0:
         raise MeasureError(f"ngspice failed, see {log}")
-    if re.search(r"^(Error|error)\b|failed to load", Path(log).read_text(), re.M):
+    # ngspice's progress lines have no newline, so an error can start mid-line.
+    if re.search(r"\b(Error|error):|failed!|failed to load", Path(log).read_text()):
         raise MeasureError(f"ngspice reported an error, see {log}")
 
 

@@ -41,11 +41,17 @@ set num_threads=1
 
 * trip point, swept from below
 op
+strcmp failed $curplot const
+if $failed = 0
+  echo "error: operating point did not converge"
+  quit 1
+end
 let half = 0.5*v(vdd_src)
 set vhalf = "$&half"
 dc voff -0.03 0.03 0.0001
+let trip_v = 1
 meas dc trip_v when v(out)=$vhalf rise=1
-if trip_v < -0.029
+if trip_v > 0.5
   echo "error: no trip point in the sweep"
   quit 1
 end
@@ -63,10 +69,15 @@ foreach way 1 -1
     let stop = 40n + 0.1/$s
     tran 5p $&stop
     let t_in = 20n + 0.1/$s
+    let t_out = -1
     if $way > 0
       meas tran t_out when v(out)=$vhalf rise=1
     else
       meas tran t_out when v(out)=$vhalf fall=1
+    end
+    if t_out < 0
+      echo "error: no output edge on the ramp of $s V/s"
+      quit 1
     end
     let delay_ns = 1e9*(t_out - t_in)
     echo "ramp dir $way slope $s V/s delay_ns = $&delay_ns"

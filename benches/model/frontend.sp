@@ -69,6 +69,8 @@ echo "vref_zc_v = $&ref_diff"
 alterparam probe = 0.1
 reset
 tran 0.05n 80n
+let qprobe_start = 1
+let qprobe_end = -1
 meas tran qprobe_start find v(qmeter) at=15n
 meas tran qprobe_end find v(qmeter) at=80n
 let ctest = 1p*(qprobe_end - qprobe_start)/0.1

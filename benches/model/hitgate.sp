@@ -36,9 +36,19 @@ chit      hit_n        dvss       20f
 .control
 set num_threads=1
 op
+strcmp failed $curplot const
+if $failed = 0
+  echo "error: operating point did not converge"
+  quit 1
+end
 let half = 0.5*v(vdd_src)
 set vhalf = "$&half"
 tran 5p 450n 0 0.05n
+
+* Each edge starts at -1, so an edge that is not found stops the run.
+foreach edge t_zc t_hit t_amp t_rca t_amp_fall t_release t_arm t_cal t_cald t_zc_low t_long
+  let $edge = -1
+end
 
 * hit edge after the crossing
 meas tran t_zc when v(zc)=$vhalf rise=1
@@ -68,5 +78,12 @@ meas tran t_zc_low when v(zc)=$vhalf fall=2
 meas tran t_long when v(xhg.zclong)=$vhalf rise=2
 let zclong_ns = 1e9*(t_long - t_zc_low)
 echo "zclong_ns = $&zclong_ns"
+let missing = (t_zc lt 0) + (t_hit lt 0) + (t_amp lt 0) + (t_rca lt 0) + (t_amp_fall lt 0)
+let missing = missing + (t_release lt 0) + (t_arm lt 0) + (t_cal lt 0) + (t_cald lt 0)
+let missing = missing + (t_zc_low lt 0) + (t_long lt 0)
+if missing > 0
+  echo "error: $&missing hit-gate edges not found"
+  quit 1
+end
 .endc
 .end
