@@ -30,7 +30,8 @@ The block diagram below shows the signal path.
 
 The hit follows the upward zero crossing of the differentiator by the
 zero-cross comparator's delay and about 0.7 ns of gate delay, about 36.6 ns
-after the charge at tt.
+after the charge at tt (channel train of the model bench, CI run of commit
+34401c8, and the model's hit-gate deck).
 
 2. Pins
 -------
@@ -151,7 +152,7 @@ resistance and capacitance).
      - 0
      - 30 pF
      - 30 pF
-     - the CSA is stable with no detector (62.9 degrees or more)
+     - the CSA is stable with no detector (62.9 degrees or more, section 5)
    * - Disturbance between vdd_csa and vss, shaping band
      -
      -
@@ -484,11 +485,15 @@ from the same record run.
      - 0.092
      - 0.204
 
+At the ten crossings of the operating range (``make model_crossings`` at
+commit 1b121fa) the largest hit-time error is 0.040 to 0.336 ns, worst at
+fs_hot.
+
 The model's walk is short of the transistors' by 0.15 to 0.35 ns, mostly at
 2 and 3 MIP, whose zero crossing comes earlier in the channel train than
 in the front-end bench (Design failures, note 6.2). The model is therefore
-a fair guide to hit times within 0.2 ns, and a walk budget must take the
-transistor figures of section 5.
+a fair guide to hit times within about 0.3 ns, and a walk budget must take
+the transistor figures of section 5.
 
 The long records on the model (``make model_records`` at commit ebe1a94,
 document Long records, table Channel model at every corner) give the
@@ -589,11 +594,16 @@ None has three recorded attempts, so none is marked out of reach.
   0.139 MIP and no hit, which sets the operating condition of section 3.
 * Walk per residual zero-cross LSB (design review R1, 0.1 ns) is
   0.128 ns at ss_cold_1v98 and 0.116 ns at ff_hot_highrc, two crossings
-  of the operating range, and 0.057 to 0.099 ns at the sign-off corners.
+  of the operating range (``make crossings`` at commit 32c637e), and 0.057
+  to 0.099 ns at the sign-off corners (zclsb bench at commit aa37e53).
 * One of 30 mismatch samples at tt has 10.67 mV across the pole-zero
-  device, over the 10 mV of design review R2.
+  device, over the 10 mV of design review R2 (``make mismatch`` at commit
+  32c637e).
 * At the crossing sf, 1.62 V, -20 C with high passives the Rf gate copy
-  leaves saturation and Rf sits about 15 % off its bias.
+  leaves saturation and Rf sits about 15 % off its bias. These figures
+  stand in ``signoff/pending`` from an earlier session, and the run that
+  made them is not recorded; the crossings record at commit 32c637e meets
+  every row at sf_cold.
 * The channel benches calibrate with N = 7 because ngspice transients are
   noiseless. The product uses N = 1023, whose noise figures come from the
   model (section 7).

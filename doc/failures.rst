@@ -412,3 +412,21 @@ and the fix. Figures come from the block testbenches under
     The first model records failed at once: the model binary runs in its
     own folder, and the parameter file was named relative to the project.
     Fix: every path handed to the model is made absolute.
+
+6.4 Unchecked edges in the model's block decks
+    The first hit-gate and discriminator decks of the model bench took each
+    measured edge as found. ngspice keeps no value for a failed measure, and
+    an ``if`` on a missing vector is false, so a lost edge would have left a
+    parameter out of the file or kept the last ramp's delay. A sum of
+    comparisons written with ``<`` inside ``let`` failed the same way
+    (note 4.5). Fix: each edge starts at -1 and the decks stop when one is
+    still negative, each checks its operating point, the sums use ``lt``,
+    and the model bench fails on an error message anywhere in a log, since
+    ngspice's progress lines have no newline.
+
+6.5 Garbled numbers read by the model
+    Verilator's ``$sscanf`` reads "0.08.29" as 0.08, so a garbled parameter
+    or charge file ran without complaint. Fix: the model reads each number
+    as a word and checks its characters first; tests of the built model
+    cover a garbled, a missing and an unknown parameter and garbled or
+    unordered charges.

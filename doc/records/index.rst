@@ -193,3 +193,14 @@ ss_cold (table Channel model at every corner, commit ebe1a94). The model's
 hit time agrees with the transistors within 0.116 (tt) to 0.204 ns
 (ff_hot). The s-curve noise lies within 6 % of the ENC from .noise. The
 datasheet, section 7, summarises the other records.
+
+7. Channel model at the crossings
+---------------------------------
+
+``make model_crossings`` runs the model bench at the ten crossings of
+section 1 (table Channel model at the crossings, commit 1b121fa). The
+model's hit time agrees with the transistors within 0.040 (ss_cold_1v98)
+to 0.336 ns (fs_hot), against the 0.5 ns that the specification asks at
+typical. The transistor walk in the same run is 0.044 to 0.830 ns, as in
+the crossings record, and the model's walk is 0.047 to 0.454 ns, short of
+it at every crossing but ff_cold_highrc (Design failures, note 6.2).

@@ -112,7 +112,8 @@ Walk is 0.07 to 0.12 ns longer with the drawn cells extracted than on
 the schematic.
 
 The long records (crossings, mismatch, a threshold near 0.4 MIP, seeded
-noise, supply steps, the supply ramp and the channel model) are summarised in the
+noise, supply steps, the supply ramp, and the channel model at the corners
+and the crossings) are summarised in the
 document Long records (`doc/records/`), each with the run that made it.
 
 The figure below shows the CSA, shaper and differentiator outputs and
@@ -146,7 +147,7 @@ make test       # measurement tests, then signoff run signoff/zerocross.toml
 
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner.
 `make model_records` runs the model bench at every corner and the model's
-long records, and `make logic_params` renews the parameters of the logic
+long records, `make model_crossings` runs it at the ten crossings, and `make logic_params` renews the parameters of the logic
 bench. The flow bench needs OpenROAD-flow-scripts in `$FLOW_HOME` and
 Icarus Verilog for the reset test.
 
