@@ -123,7 +123,8 @@ drawn by `doc/plot_channel.py` (`make plots`).
 ![Channel waveforms at tt](doc/channel_tt.png)
 
 The whole CI run (`.ci/run` on a clean clone with an empty HOME) took
-20.5 minutes on 8 cores and 109 CPU-minutes at commit 34401c8, with the
+20.5 minutes on 8 cores and 109 CPU-minutes at commit 34401c8, and 24.2
+minutes and 128 CPU-minutes at commit 0967bc5, with the
 model, logic and flow benches and three planted faults in zerocross; every
 configuration gave SIGNOFF PASS, and the model, logic and flow rows gave the
 figures of the table above. Per-bench CPU times were not collected.
