@@ -201,6 +201,10 @@ The steps and their length at 50 MHz are listed below.
      -
      - cal_done high, codes held until rst_n falls
 
+The thresholds of section 5 hold at the temperature and supply at which
+the codes were found, so rst_n must be pulsed to calibrate again after
+either has moved.
+
 The whole calibration takes 24,633 cycles (492.7 us) at N = 1023, which the
 Icarus reset test counts. Transistor transients in ngspice are noiseless,
 so the channel benches run the same RTL with N = 7 and a 32-cycle settle

@@ -2,7 +2,7 @@
 
 agate-zerocross is a silicon-strip readout channel for a tracker front-end
 chip on SKY130 at 1.8 V. A charge-sensitive amplifier (CSA) with pole-zero
-cancellation and a first-order CR-RC shaper of about 18 ns peaking time feed
+cancellation and a first-order CR-RC shaper of about 24 ns peaking time feed
 a CR differentiator with gain. The bipolar pulse crosses its baseline at a
 time that does not depend on the charge, and that crossing times the hit.
 A 0.3 MIP amplitude discriminator arms the hit, and two 8-bit resistor-string
