@@ -2,9 +2,11 @@
 
 agate-zerocross is a silicon-strip readout channel for a tracker front-end
 chip on SKY130 at 1.8 V. A charge-sensitive amplifier (CSA) with pole-zero
-cancellation and a first-order CR-RC shaper of about 24 ns peaking time feed
-a CR differentiator with gain. The bipolar pulse crosses its baseline at a
-time that does not depend on the charge, and that crossing times the hit.
+cancellation and a first-order CR-RC shaper of about 24 ns peaking time
+(24.4 ns at tt from the model bench's front-end deck, `make model_records`
+at commit ebe1a94) feed a CR differentiator with gain. The bipolar pulse
+crosses its baseline at a time that does not depend on the charge, and that
+crossing times the hit.
 A 0.3 MIP amplitude discriminator arms the hit, and two 8-bit resistor-string
 DACs set both thresholds after a start-up calibration run by a
 SystemVerilog sequencer. The channel drives one active-low hit line and a
